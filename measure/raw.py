@@ -43,9 +43,12 @@ class Plot:
 
 
 def _canonical(name):
+    """Node voltages by net name, branch currents as i(source)."""
     name = name.strip().lower()
     if name.startswith("v(") and name.endswith(")") and "," not in name:
         name = name[2:-1]
+    elif name.endswith("#branch"):
+        name = f"i({name[:-len('#branch')]})"
     return name
 
 

@@ -50,6 +50,12 @@ class SyntheticRaw(unittest.TestCase):
         np.testing.assert_array_equal(plot.node("x1.b"), -time)
         np.testing.assert_array_equal(plot.node("0"), np.zeros(3))
 
+    def test_branch_current_by_either_name(self):
+        time = np.array([0.0, 1.0, 2.0])
+        plot = read_raw(self.write(binary_raw(["time", "i(vvcc)"], [time, -time])))
+        np.testing.assert_array_equal(plot["vvcc#branch"], -time)
+        np.testing.assert_array_equal(plot["i(vvcc)"], -time)
+
     def test_two_plots_keep_their_order(self):
         first = binary_raw(["time", "a"], [np.array([0.0, 1.0]), np.array([1.0, 1.0])])
         second = binary_raw(["time", "a"], [np.array([0.0, 1.0]), np.array([3.0, 3.0])])
