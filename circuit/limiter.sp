@@ -1,0 +1,79 @@
+* ----------------------------------------------------------------------------
+* limiter.sp    Two-stage LO limiting amplifier
+* ----------------------------------------------------------------------------
+
+.subckt limiter vr gnd ib in_p in_n out_p out_n
+
+* ---- input coupling ---------------------------------------------------------
+
+* The inputs are AC-coupled and biased from a divider on VR. Coupled
+* directly, stage 1 would sit two Vbe below VR, and while VR ramps through
+* 1.7 to 2.1 V its tail would saturate and its collectors rise to VR, with
+* up to 1.9 V across the pair.
+* 1 pF, well above the base capacitance
+xcin_p    in_p    base_p        cap_cmim  w=25.77u  l=25.77u
+xcin_n    in_n    base_n        cap_cmim  w=25.77u  l=25.77u
+* 2.05 V, 0.745 of VR, 100 uA
+xrbias_hi vr      bias    gnd  rppd  w=0.5u  l=13.35u
+xrbias_lo bias    gnd     gnd  rppd  w=0.5u  l=39.61u
+xcbias    bias    gnd           cap_cmim  w=36.46u  l=36.46u
+* 8 MHz corner with the coupling capacitors
+xrbase_p  bias    base_p  gnd  rppd  w=0.5u  l=38.64u
+xrbase_n  bias    base_n  gnd  rppd  w=0.5u  l=38.64u
+
+* ---- tail reference ---------------------------------------------------------
+
+* unit tail cell, 200 uA
+xqref     ib      ib      ref_e  gnd  npn13G2  Nx=1
+* 0.2 V of degeneration in every tail
+xrref     ref_e   gnd     gnd    rppd  w=1u   l=3.62u
+
+* ---- stage 1 ----------------------------------------------------------------
+
+* pair at 1 mA a side, two instances each
+xq1a_1    s1_n    base_p  s1_e   gnd  npn13G2  Nx=2
+xq1a_2    s1_n    base_p  s1_e   gnd  npn13G2  Nx=2
+xq1b_1    s1_p    base_n  s1_e   gnd  npn13G2  Nx=2
+xq1b_2    s1_p    base_n  s1_e   gnd  npn13G2  Nx=2
+
+* 2 mA tail, ten units
+xqt1_1    s1_e    ib      t1_e   gnd  npn13G2  Nx=5
+xqt1_2    s1_e    ib      t1_e   gnd  npn13G2  Nx=5
+xrt1      t1_e    gnd     gnd    rppd  w=10u  l=3.62u
+
+* collectors at 2.20 V
+xrcm1     vr      s1_cm   gnd  rppd  w=4u  l=2.56u
+* 0.4 V swing, for gain when hot
+xrl1_p    s1_cm   s1_p    gnd  rppd  w=3u  l=2.06u
+xrl1_n    s1_cm   s1_n    gnd  rppd  w=3u  l=2.06u
+
+* ---- stage 2 ----------------------------------------------------------------
+
+* pair at 1.5 mA a side, two instances each
+xq2a_1    out_n   s1_p    s2_e   gnd  npn13G2  Nx=2
+xq2a_2    out_n   s1_p    s2_e   gnd  npn13G2  Nx=2
+xq2b_1    out_p   s1_n    s2_e   gnd  npn13G2  Nx=2
+xq2b_2    out_p   s1_n    s2_e   gnd  npn13G2  Nx=2
+
+* 3 mA tail, fifteen units
+xqt2_1    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
+xqt2_2    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
+xqt2_3    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
+xrt2      t2_e    gnd     gnd    rppd  w=15u  l=3.62u
+
+* quad bases at 2.45 V
+xrcm2     vr      s2_cm   gnd  rppd  w=8u  l=1.28u
+* 0.3 V swing
+xrl2_p    s2_cm   out_p   gnd  rppd  w=4u  l=1.28u
+xrl2_n    s2_cm   out_n   gnd  rppd  w=4u  l=1.28u
+
+* ---- wire loads -------------------------------------------------------------
+
+xw_base_p base_p  gnd     cparasitic  c=5f
+xw_base_n base_n  gnd     cparasitic  c=5f
+xw_s1_p   s1_p    gnd     cparasitic  c=10f
+xw_s1_n   s1_n    gnd     cparasitic  c=10f
+xw_s1_e   s1_e    gnd     cparasitic  c=5f
+xw_s2_e   s2_e    gnd     cparasitic  c=5f
+
+.ends limiter

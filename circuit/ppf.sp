@@ -1,0 +1,127 @@
+* ----------------------------------------------------------------------------
+* ppf.sp    Three-stage RC polyphase filter with band switches
+* ----------------------------------------------------------------------------
+
+* ---- switched capacitor ------------------------------------------------------
+
+* The switch sits between two capacitors whose inner plates return to ground,
+* so its channel rests at 0 V and the gate sees the whole supply. Both return
+* resistors are 100 kohm because they make the branch slightly resistive,
+* which costs quadrature at the bottom of the low band.
+.subckt ppf_switch_1 a b gate gnd
+xca       a       plate_a       cap_cmim  w=48.03u  l=48.03u
+xcb       b       plate_b       cap_cmim  w=48.03u  l=48.03u
+xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
+xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
+* w Csw Ron 0.05 at 1.5 GHz
+xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=520u  l=0.45u  ng=52
++         as=101.8p   ad=98.8p   ps=560.4u  pd=539.8u
+.ends ppf_switch_1
+
+.subckt ppf_switch_2 a b gate gnd
+xca       a       plate_a       cap_cmim  w=28.91u  l=28.91u
+xcb       b       plate_b       cap_cmim  w=28.91u  l=28.91u
+xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
+xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
+* w Csw Ron 0.05 at 1.5 GHz
+xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=190u  l=0.45u  ng=19
++         as=37.6p   ad=37.6p   ps=207.5u  pd=207.5u
+.ends ppf_switch_2
+
+.subckt ppf_switch_3 a b gate gnd
+xca       a       plate_a       cap_cmim  w=17.06u  l=17.06u
+xcb       b       plate_b       cap_cmim  w=17.06u  l=17.06u
+xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
+xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
+* w Csw Ron 0.05 at 1.5 GHz
+xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=70u  l=0.45u  ng=7
++         as=14.8p   ad=14.8p   ps=83.0u  pd=83.0u
+.ends ppf_switch_3
+
+* ---- filter -----------------------------------------------------------------
+
+.subckt ppf vr gnd vcc band in_p in_n i_p i_n q_p q_n
+
+* Q inputs of the first stage, tied and held at the buffer common mode
+* through 1 kohm halves
+xrtie_p   in_p    q_tie   gnd  rppd  w=1u  l=3.62u
+xrtie_n   in_n    q_tie   gnd  rppd  w=1u  l=3.62u
+
+* Each stage takes node k through R and node k-1 through C, in the order
+* ip, qp, in, qn, so that Q leads I.
+
+* stage 1, 150 ohm, poles at 1.7 GHz (high band) and 0.45 GHz (low band)
+xr1_ip    in_p    s1_ip   gnd  rppd  w=4u  l=2.06u
+xr1_qp    q_tie   s1_qp   gnd  rppd  w=4u  l=2.06u
+xr1_in    in_n    s1_in   gnd  rppd  w=4u  l=2.06u
+xr1_qn    q_tie   s1_qn   gnd  rppd  w=4u  l=2.06u
+xc1_ip    q_tie   s1_ip   cap_cmim  w=20.34u  l=20.34u
+xc1_qp    in_p    s1_qp   cap_cmim  w=20.34u  l=20.34u
+xc1_in    q_tie   s1_in   cap_cmim  w=20.34u  l=20.34u
+xc1_qn    in_n    s1_qn   cap_cmim  w=20.34u  l=20.34u
+xsw1_ip   q_tie   s1_ip   low_band  gnd  ppf_switch_1
+xsw1_qp   in_p    s1_qp   low_band  gnd  ppf_switch_1
+xsw1_in   q_tie   s1_in   low_band  gnd  ppf_switch_1
+xsw1_qn   in_n    s1_qn   low_band  gnd  ppf_switch_1
+
+* stage 2, 250 ohm, poles at 2.9 GHz and 0.75 GHz
+xr2_ip    s1_ip   s2_ip   gnd  rppd  w=4u  l=3.62u
+xr2_qp    s1_qp   s2_qp   gnd  rppd  w=4u  l=3.62u
+xr2_in    s1_in   s2_in   gnd  rppd  w=4u  l=3.62u
+xr2_qn    s1_qn   s2_qn   gnd  rppd  w=4u  l=3.62u
+xc2_ip    s1_qn   s2_ip   cap_cmim  w=12.04u  l=12.04u
+xc2_qp    s1_ip   s2_qp   cap_cmim  w=12.04u  l=12.04u
+xc2_in    s1_qp   s2_in   cap_cmim  w=12.04u  l=12.04u
+xc2_qn    s1_in   s2_qn   cap_cmim  w=12.04u  l=12.04u
+xsw2_ip   s1_qn   s2_ip   low_band  gnd  ppf_switch_2
+xsw2_qp   s1_ip   s2_qp   low_band  gnd  ppf_switch_2
+xsw2_in   s1_qp   s2_in   low_band  gnd  ppf_switch_2
+xsw2_qn   s1_in   s2_qn   low_band  gnd  ppf_switch_2
+
+* stage 3, 400 ohm, poles at 4.6 GHz and 1.3 GHz
+xr3_ip    s2_ip   i_p     gnd  rppd  w=4u  l=5.95u
+xr3_qp    s2_qp   q_p     gnd  rppd  w=4u  l=5.95u
+xr3_in    s2_in   i_n     gnd  rppd  w=4u  l=5.95u
+xr3_qn    s2_qn   q_n     gnd  rppd  w=4u  l=5.95u
+xc3_ip    s2_qn   i_p     cap_cmim  w=7.54u  l=7.54u
+xc3_qp    s2_ip   q_p     cap_cmim  w=7.54u  l=7.54u
+xc3_in    s2_qp   i_n     cap_cmim  w=7.54u  l=7.54u
+xc3_qn    s2_in   q_n     cap_cmim  w=7.54u  l=7.54u
+xsw3_ip   s2_qn   i_p     low_band  gnd  ppf_switch_3
+xsw3_qp   s2_ip   q_p     low_band  gnd  ppf_switch_3
+xsw3_in   s2_qp   i_n     low_band  gnd  ppf_switch_3
+xsw3_qn   s2_in   q_n     low_band  gnd  ppf_switch_3
+
+* ---- band decoder -----------------------------------------------------------
+
+* low band when the pin is low or open
+xrband    band    gnd     gnd  rppd  w=0.5u  l=194.3u
+* minimum inverters
+xmn_dec1  band_b  band    gnd   gnd  sg13_hv_nmos  w=1u   l=0.45u  ng=1
++         as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmp_dec1  band_b  band    vcc   vcc  sg13_hv_pmos  w=2u   l=0.45u  ng=1
++         as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmn_dec2  band_c  band_b  gnd   gnd  sg13_hv_nmos  w=2u   l=0.45u  ng=1
++         as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_dec2  band_c  band_b  vcc   vcc  sg13_hv_pmos  w=4u   l=0.45u  ng=1
++         as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* drives 3.1 mm of switch gate
+xmn_dec3  low_band band_c gnd   gnd  sg13_hv_nmos  w=10u  l=0.45u  ng=2
++         as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u
+xmp_dec3  low_band band_c vcc   vcc  sg13_hv_pmos  w=20u  l=0.45u  ng=4
++         as=5.3p   ad=3.8p   ps=32.1u  pd=21.5u
+
+* ---- wire loads -------------------------------------------------------------
+
+xw_q_tie  q_tie   gnd     cparasitic  c=10f
+xw_s1_ip  s1_ip   gnd     cparasitic  c=10f
+xw_s1_qp  s1_qp   gnd     cparasitic  c=10f
+xw_s1_in  s1_in   gnd     cparasitic  c=10f
+xw_s1_qn  s1_qn   gnd     cparasitic  c=10f
+xw_s2_ip  s2_ip   gnd     cparasitic  c=10f
+xw_s2_qp  s2_qp   gnd     cparasitic  c=10f
+xw_s2_in  s2_in   gnd     cparasitic  c=10f
+xw_s2_qn  s2_qn   gnd     cparasitic  c=10f
+xw_band   low_band gnd    cparasitic  c=50f
+
+.ends ppf
