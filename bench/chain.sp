@@ -1,0 +1,51 @@
+haute-quad chain: single-sideband test at 2.4 GHz LO and 60 MHz baseband
+* ----------------------------------------------------------------------------
+* chain.sp    Whole modulator, coherent SSB test
+* ----------------------------------------------------------------------------
+
+.include circuit/haute_quad.sp
+
+* test conditions
+.param flo=2.4g fbb=60meg plo=-6 bbpeak=0.4 band=1
+.param settle=10n periods=2
+.param vlo={sqrt(8*100*1m*10**(plo/10))}
+
+* supply, bias current and band
+vvcc    vcc      0       {vdd}
+iiref   0        iref    dc 100u
+vband   band_src 0       {band*vdd}
+rband   band_src band    1k
+
+* LO from 100 ohm, AC-coupled
+vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 0)
+vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 180)
+rlop    lop_src  lop_ac  50
+rlon    lon_src  lon_ac  50
+clop    lop_ac   lop     1n
+clon    lon_ac   lon     1n
+
+* baseband from 100 ohm per pair, I = cos, Q = sin (Q lags I by 90 degrees)
+vbbip   bbip_src 0       dc 1.5 sin(1.5 {bbpeak/2} {fbb} 0 0 90)
+vbbin   bbin_src 0       dc 1.5 sin(1.5 {bbpeak/2} {fbb} 0 0 270)
+vbbqp   bbqp_src 0       dc 1.5 sin(1.5 {bbpeak/2} {fbb} 0 0 0)
+vbbqn   bbqn_src 0       dc 1.5 sin(1.5 {bbpeak/2} {fbb} 0 0 180)
+rbbip   bbip_src bbip    50
+rbbin   bbin_src bbin    50
+rbbqp   bbqp_src bbqp    50
+rbbqn   bbqn_src bbqn    50
+
+* output into 50 ohm through the external coupling capacitor
+crf     rfout    rfload  100p
+rload   rfload   0       50
+
+xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(rfload) vvcc#branch
+tran 1p 43.4n 0 2p
+write chain.raw v(rfload) vvcc#branch
+.endc
+
+.end

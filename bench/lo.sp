@@ -1,0 +1,59 @@
+haute-quad lo: LO quadrature at the limiter outputs
+* ----------------------------------------------------------------------------
+* lo.sp    LO phase and amplitude at the limiter outputs
+* ----------------------------------------------------------------------------
+
+.include circuit/haute_quad.sp
+
+* test conditions
+.param flo=2.4e9 plo=-6 band=1
+.param vlo={sqrt(8*100*1m*10**(plo/10))}
+
+* The LO starts abruptly, and the low band needs about three periods to
+* forget it. The record begins a tenth of a period early so that the post
+* script always finds whole periods in it.
+.param periods=4 points=100
+.param settle={max(3/flo, 3n)}
+.csparam tstep={1/(points*flo)}
+.csparam tstop={settle+periods/flo}
+.csparam tstart={settle-0.1/flo}
+
+* supply, bias current and band
+vvcc    vcc      0       {vdd}
+iiref   0        iref    dc 100u
+vband   band_src 0       {band*vdd}
+rband   band_src band    1k
+
+* LO from 100 ohm, AC-coupled
+vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 0)
+vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 180)
+rlop    lop_src  lop_ac  50
+rlon    lon_src  lon_ac  50
+clop    lop_ac   lop     1n
+clon    lon_ac   lon     1n
+
+* baseband held at its common mode from 100 ohm per pair
+vbb     bb_src   0       1.5
+rbbip   bb_src   bbip    50
+rbbin   bb_src   bbin    50
+rbbqp   bb_src   bbqp    50
+rbbqn   bb_src   bbqn    50
+
+* output into 50 ohm through the external coupling capacitor
+crf     rfout    rfload  100p
+rload   rfload   0       50
+
+xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
++ v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)
++ v(xdut.xlo_core.xlim_i.base_p) v(xdut.xlo_core.xlim_i.base_n)
++ v(xdut.xlo_core.xlim_q.base_p) v(xdut.xlo_core.xlim_q.base_n)
+tran $&tstep $&tstop $&tstart $&tstep
+write lo.raw
+.endc
+
+.end

@@ -1,0 +1,78 @@
+haute-quad ramp: supply ramp-up with the bias current in both orders, then full signals
+* ----------------------------------------------------------------------------
+* ramp.sp    Start-up and collector-emitter scan
+* ----------------------------------------------------------------------------
+
+.include circuit/haute_quad.sp
+
+* timing
+.param tramp=10u
+.param tdelay=100n
+.param tlate={tdelay+tramp+1u}
+.param tsignal=35u
+.param window=8n
+
+* signal conditions after start-up
+.param flo=2.4g plo=0 band=1
+.param vlo={sqrt(8*100*1m*10**(plo/10))}
+.param bbpeak=0.4
+
+* supply ramp and bias current
+vvcc    vcc      0       dc {vdd} pwl(0 0 {tdelay} 0 {tdelay+tramp} {vdd})
+iiref   0        iref    dc 100u pwl(0 0 {tlate} 0 {tlate+10n} 100u)
+vband   band_src 0       dc {band*vdd} pwl(0 0 {tdelay} 0 {tdelay+tramp} {band*vdd})
+rband   band_src band    1k
+
+* LO from 100 ohm through the largest coupling capacitors, silent until tsignal
+vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 0)
+vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 180)
+rlop    lop_src  lop_ac  50
+rlon    lon_src  lon_ac  50
+clop    lop_ac   lop     1n
+clon    lon_ac   lon     1n
+
+* baseband present throughout at 1.5 V, stepped to its peak at tsignal
+vbbip   bbip_src 0       dc 1.5 pwl(0 1.5 {tsignal} 1.5 {tsignal+1n} {1.5+bbpeak/2})
+vbbin   bbin_src 0       dc 1.5 pwl(0 1.5 {tsignal} 1.5 {tsignal+1n} {1.5-bbpeak/2})
+vbbqp   bbqp_src 0       dc 1.5 pwl(0 1.5 {tsignal} 1.5 {tsignal+1n} {1.5+bbpeak/2})
+vbbqn   bbqn_src 0       dc 1.5 pwl(0 1.5 {tsignal} 1.5 {tsignal+1n} {1.5-bbpeak/2})
+rbbip   bbip_src bbip    50
+rbbin   bbin_src bbin    50
+rbbqp   bbqp_src bbqp    50
+rbbqn   bbqn_src bbqn    50
+
+* output load
+crf     rfout    rfload  100p
+rload   rfload   0       50
+
+xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* A reset between runs made the time step collapse once the LO started, so
+* the runs differ only by alter, which keeps the parsed circuit.
+
+* scan scripts for every npn13G2 of the expanded netlist
+listing e > listing.txt
+shell PYTHONPATH=$ROOT python3 -m measure.vce listing.txt scan_op.sp op
+shell PYTHONPATH=$ROOT python3 -m measure.vce --save xdut.xbias.ptat_hi --save xdut.xbias.ptat_lo --save xdut.vr --save lop listing.txt scan_tran.sp tran 1n 35.008u 0 2n
+
+* supply up, iref missing, at the DC operating point
+alter @iiref[dc] = 0
+source scan_op.sp
+write ramp_op.raw
+
+* iref switched on after VCC has settled
+alter @iiref[dc] = 100u
+source scan_tran.sp
+write ramp_late.raw
+
+* iref flowing before VCC rises
+alter @iiref[pwl] = [ 0 0 1n 0 11n 100u ]
+source scan_tran.sp
+write ramp_early.raw
+.endc
+
+.end
