@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# Makefile    Simulation, tests and sign-off of haute-quad
+# ----------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIG   := signoff/haute_quad.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= typical
+
+.PHONY: setup sim check test signoff bench clean
+
+# ---- set-up -----------------------------------------------------------------
+
+setup:
+	@tools/setup
+
+# ---- main job ---------------------------------------------------------------
+
+sim: setup
+	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0
+
+# one bench at one corner while designing: make bench BENCH=lo CORNER=slow
+bench: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- tests and sign-off -------------------------------------------------------
+
+check: setup test signoff
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff:
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,178 @@
+=====================================
+haute-quad design review
+=====================================
+
+1. Scope
+========
+
+The plan of haute-quad was reviewed before design work by reviewers who had
+no part in it, working concrete cases through the requirements and the plan by
+hand. A second review of the plan added four cases. This table keeps every
+finding with its fix and the run or test that covers it. Runs named here are
+rows of ``signoff run signoff/haute_quad.toml`` unless a bench alone is named.
+Every row runs at the typical, slow and fast corners, with fixed-seed mismatch
+where the row asks for it.
+
+2. Findings of the first review
+===============================
+
+Table 1 lists the thirteen findings of the first review.
+
+.. list-table:: Table 1. First review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bias HBT that is not diode-connected, under hv PMOS mirrors, sees about
+       one Vsg below VCC (2.0 to 2.6 V of Vce). Bias outputs that sink from a
+       block's diode at VR do the same.
+     - serious
+     - Every npn13G2 in bias that is not diode-connected sits under an
+       sg13_hv_nmos cascode. The bias outputs are cascoded hv PMOS sources
+       from VCC into each block's grounded reference, so no consumer collector
+       faces VCC.
+     - vce_limit and vce_limit_cold_high_supply (ramp bench, every npn13G2 of
+       the simulated netlist, including the DC point with iref missing)
+   * - 2
+     - Gm tail transistors saturate at the slow corner (tail Vce 0.05 to
+       0.17 V).
+     - serious
+     - rppd tail resistors with no transistor, baseband common mode at 1.5 V.
+     - function_corners, sideband_suppression and output_p1db at the slow
+       corner. The crossing runs are not run yet.
+   * - 3
+     - Low-band switches barely conduct at the slow corner because of body
+       effect at the filter common mode.
+     - serious
+     - Each switch sits between two capacitors whose inner plates return to
+       ground through 100 kohm, so the gate sees the whole supply.
+     - lo_phase_low and lo_amplitude_low at the slow corner. The run of the
+       filter at the slow crossing is not run yet.
+   * - 4
+     - Switch on-resistance in series with the low-band capacitors breaks the
+       exact quadrature (2.4 degrees at 1.5 GHz for 20 ohm).
+     - serious
+     - Switches sized for w Csw Ron of 0.05 at 1.5 GHz.
+     - lo_phase_low at 1.5 GHz and lo_phase_matching_low
+   * - 5
+     - The Q half of the filter has no DC path, the Q limiter cuts off and the
+       sideband suppression is near 0 dBc.
+     - serious
+     - The tied Q inputs are held at the buffer common mode through the
+       midpoint of two equal resistors across its outputs. The limiter inputs
+       are now also AC-coupled (section 3, case 1).
+     - function_typical, and the lo bench's lim_in_dc_min_v (lowest DC of
+       the four filter outputs) at every point of the lo rows
+   * - 6
+     - The rail's pass device, sized at the slow corner, drops 0.49 V at
+       3.0 V, 105 C and 55 mA.
+     - serious
+     - Pass device sized at ff, 105 C and 3.0 V, stability rechecked with its
+       gate capacitance.
+     - rail_phase_margin and rail_gain_margin. The run of the rail at the
+       fast-and-hot-at-low-supply crossing is not run yet.
+   * - 7
+     - With iref missing or late, tails fed from iref lose current and the
+       collectors rise (1.69 V on limiter stage 1).
+     - serious
+     - The rail waits for both vref and the mirrored iref, and common-mode
+       levels come from PTAT current, resistor dividers of VR or diode drops.
+     - vce_limit (ramp bench: DC point with iref missing, iref after VCC,
+       iref before VCC)
+   * - 8
+     - Both mixers' DC flows through the shared loads, 4 mA a side, and the
+       quads saturate.
+     - serious
+     - The planned feed resistors from VR into the Gm collectors were tried
+       and let the Gm Vce reach 1.6 V near the baseband peak. The Gm devices
+       now run at 1.25 mA each, so the loads carry 2.5 mA a side and sit at
+       2.48 V, with a keep-alive resistor holding each quad on.
+     - function_corners and sideband_suppression at the slow corner,
+       p1db_vce_limit
+   * - 9
+     - Output compression is set by the Gm pairs near -2.9 dBm, not by the
+       output stage.
+     - serious
+     - More gain after the mixer, Gm pairs degenerated to stay linear past
+       0.3 V per side.
+     - output_p1db at every corner
+   * - 10
+     - An output follower cannot swing 0.3 V peak at the cold corner within
+       VR and the 1.5 V limit.
+     - serious
+     - Common-emitter output stage under an sg13_hv_nmos cascode with a
+       50 ohm back-termination to VCC.
+     - output_p1db, p1db_vce_limit and p1db_vce_cold_high_supply
+   * - 11
+     - CI time was undercounted (226 CPU-min).
+     - serious
+     - One stepped-amplitude run for compression, short benches for faults.
+     - The CI log, which prints the time of ``make check``. The CPU time of
+       each bench is in the bench document.
+   * - 12
+     - With four-instance Gm devices the feedthrough of the worst of 15
+       samples is near -31.5 dBc.
+     - minor
+     - Eight instances per Gm device and rppd tails.
+     - carrier_feedthrough
+   * - 13
+     - The LO swing at the quad was stated as 0.12 and as 0.15 V per side.
+     - minor
+     - 0.15 V per side.
+     - The lo bench's lo_swing_v, printed at every point of the lo rows
+
+3. Cases of the second review
+=============================
+
+Table 2 lists the four cases of the second review. Each held for the plan.
+
+.. list-table:: Table 2. Second review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Discharged external LO coupling capacitors hold the follower bases low
+       while VR rises, so the followers and limiter stage 1 see about VR.
+       Limiter stage 1 also sat two Vbe below VR, so it saw about VR while VR
+       passed 1.7 to 1.9 V at any ramp rate.
+     - serious
+     - The largest coupling capacitor is 1 nF a side (pin table). The centre
+       tap is fed from VR through 100 ohm, and VR rises at 0.45 V/us or less
+       from a soft start. The limiter inputs are AC-coupled and biased at
+       0.745 of VR.
+     - vce_limit (the ramp bench uses 1 nF coupling capacitors)
+   * - 2
+     - With iref already flowing when VCC rises, the rail enables part-way up
+       and VR could follow VCC above 2.75 V.
+     - serious
+     - VR follows the soft-start node, not VCC.
+     - vce_limit (the ramp bench runs iref after VCC and iref before VCC and
+       prints both)
+   * - 3
+     - No run combined -40 C with 3.6 V, where Vbe is largest and the rail
+       overshoot greatest.
+     - serious
+     - Rows of the project's own at -40 C and 3.6 V, slow process.
+     - vce_limit_cold_high_supply (both ramp times) and
+       p1db_vce_cold_high_supply
+   * - 4
+     - A bias cascode over an HBT that carries no current charges its source
+       up in subthreshold, so the collector can settle above 1.5 V.
+     - serious
+     - The iref input is a diode-connected hv NMOS, so no HBT depends on iref.
+       The two cascoded npn13G2 in bias (the core's eight-unit device and the
+       common-mode regulator) carry PTAT current whenever the core runs, and
+       the start-up runs the core as VCC rises. Their NMOS cascode gates sit at
+       one Vgs above one Vbe, 1.70 V at the fast corner.
+     - vce_limit, whose ramp bench first scans every npn13G2 at the DC point
+       with iref missing

@@ -1,0 +1,136 @@
+# haute-quad
+
+haute-quad is a wideband quadrature upconversion modulator hard macro on IHP
+SG13G2, built from npn13G2 HBTs, thick-oxide MOS devices, rppd resistors and
+MIM capacitors. It mixes differential I and Q baseband signals onto a local
+oscillator of 0.3 to 5 GHz in two bands and drives the wanted sideband
+single-ended into 50 ohm, for the transmit path of an industrial radio. It runs
+from 3.0 to 3.6 V over -40 to 105 C with no trim.
+
+The LO is split into quadrature by a three-stage RC polyphase filter driven on
+its I inputs only. In that drive the filter outputs are in quadrature for any
+absolute R and C, and only their amplitudes differ. Limiting amplifiers on I and
+Q remove the amplitude difference and keep the phase, so the quadrature error is
+set by matching alone. Every bipolar circuit runs from an internal 2.75 V rail or
+sits under a thick-oxide cascode, which keeps each npn13G2 below 1.5 V collector
+to emitter over the whole supply range and during power-up.
+
+## 1. Block diagram
+
+```
+ lop/lon --> lo_buffer --> ppf (3 stages, band switches) --+--> limiter I --> quad I --+
+ (100 ohm term.)          (Q inputs tied)                   +--> limiter Q --> quad Q --+
+ bbip/bbin -----------------------------------------------------> Gm I ----+           |
+ bbqp/bbqn -----------------------------------------------------> Gm Q ----+-- shared loads --> balun --> rfout
+ iref --> bias (PTAT + constant, start-up, references) --> rail (VR 2.75 V) --> every bipolar block
+ band --> band decoder (hv CMOS) --> ppf switches
+```
+
+Table 1 lists the blocks, one SPICE subcircuit each under circuit/.
+
+| Cell | Contents |
+|---|---|
+| bias | PTAT core with start-up, iref mirror, cascoded hv PMOS current outputs, 1.04 V rail reference, 1.5 V baseband common mode |
+| rail | regulator for VR, hv PMOS pass device, soft start, enabled by vref and iref together |
+| lo_buffer | 100 ohm termination, emitter followers |
+| lo_core | polyphase filter with its band switches and decoder, and both limiters (ppf.sp, limiter.sp) |
+| mixer | two Gilbert cells on shared 100 ohm loads |
+| balun | differential to single-ended, cascoded common-emitter output with 50 ohm back-termination |
+| haute_quad | top level, wiring and wire loads only |
+
+## 2. Results
+
+Table 2 is spec/table.md of the sign-off run `signoff run
+signoff/haute_quad.toml` (signoff 1.6c) of 2026-12-21, made on the circuits and
+benches of this tree. Every figure comes from the schematic, that is
+transistor-level SPICE with estimated wire loads, since no block is drawn yet.
+Rows with mismatch report the worst of five fixed-seed samples at each corner.
+The last four rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.147 | dBm | typical | -4.147 | -4.147 | met on the schematic |
+| wanted sideband at every corner, same conditions | at least -13 | -4.344 | dBm | slow | -4.344 | -4.011 | met on the schematic |
+| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 40.566 | dBc | slow sample 2 | 40.566 | 49.815 | met on the schematic |
+| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -34.352 | dBc | fast sample 2 | -50.247 | -34.352 | met on the schematic |
+| sideband suppression at the typical corner | at least 45 | 74.04 | dBc | typical | 74.04 | 74.04 | met on the schematic (stretch) |
+| LO quadrature phase error, low band | at most 1.5 | 0.917 | deg | slow band=0 flo=1500000000.0 plo=0 | 0.0017 | 0.917 | met on the schematic |
+| LO quadrature phase error, high band | at most 1.5 | 0.706 | deg | slow band=1 flo=5000000000.0 plo=-6 | 0.0395 | 0.706 | met on the schematic |
+| LO amplitude imbalance, low band | at most 0.3 | 0.099 | dB | fast band=0 flo=300000000.0 plo=-6 | 0.0003 | 0.099 | met on the schematic |
+| LO amplitude imbalance, high band | at most 0.3 | 0.0786 | dB | slow band=1 flo=5000000000.0 plo=-6 | 0.0005 | 0.0786 | met on the schematic |
+| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.6155 | deg | slow band=0 flo=900000000.0 plo=-6 sample 3 | 0.2249 | 0.6155 | met on the schematic |
+| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.9969 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 4 | 0.3286 | 0.9969 | met on the schematic |
+| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.369 | dBm | slow | -1.369 | -0.739 | met on the schematic |
+| wanted-sideband level across the low band, model | at most 3 |  | dB |  |  |  | not measured |
+| wanted-sideband level across the high band, model | at most 3 |  | dB |  |  |  | not measured |
+| supply current, LO and baseband running | at most 60 | 48.624 | mA | typical | 48.624 | 48.624 | met on the schematic |
+| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -152.03 | dBm/Hz | typical | -152.03 | -152.03 | met on the schematic (stretch) |
+| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.2992 | V | slow tramp=1e-07 | 0.7772 | 1.2992 | met on the schematic |
+| PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0455 |  | fast tramp=1e-07 | 1.0228 | 1.0455 | met on the schematic |
+| least phase margin of the feedback loops | at least 45 | 88.383 | deg | fast | 88.383 | 89.896 | met on the schematic |
+| least gain margin of the feedback loops | at least 10 | 46.017 | dB | typical | 46.017 | 52.432 | met on the schematic |
+| model against transistors, sideband suppression at 2.4 GHz | at most 3 |  | dB |  |  |  | not measured |
+| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.2997 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | 0.9195 | 1.2997 | met on the schematic |
+| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4614 | V | slow | 1.4032 | 1.4614 | met on the schematic |
+| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4625 | V | slow temp=-40 vdd=3.6 | 1.4625 | 1.4625 | met on the schematic |
+
+## 3. Pins
+
+Table 3 lists the pins in the port order of the subcircuit haute_quad.
+
+| Pin | Type | Description |
+|---|---|---|
+| vcc | supply | 3.0 to 3.6 V |
+| gnd | supply | ground and substrate |
+| lop, lon | input | LO from a 100 ohm differential source, -6 to 0 dBm, AC-coupled outside the macro through at most 1 nF a side; 100 ohm on-chip termination with its centre tap at 2.70 V |
+| bbip, bbin, bbqp, bbqn | input | baseband, 400 mV peak differential per pair from 100 ohm sources, DC-coupled at 1.5 V, each input also held at 1.5 V inside through 5 kohm |
+| iref | input | 100 uA into the pin, which sits near 0.9 V |
+| band | input | 0 V selects the low band (0.3 to 1.5 GHz), VCC the high band (1.5 to 5 GHz) |
+| rfout | output | single-ended into 50 ohm, AC-coupled outside the macro |
+
+With bbq lagging bbi by 90 degrees the wanted sideband is f_LO + f_BB. The
+coupling capacitors of the LO must not exceed 1 nF, because the termination's
+centre tap charges them while the rail ramps up.
+
+## 4. Using the repository
+
+The project needs these tools, which `make` checks and, where a package serves
+them, installs:
+
+- `signoff`, the project's sign-off tool. Its last line is the verdict, and only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+  on the pending list, signoff/pending.
+- ngspice (45 was used) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3 with NumPy, for the measurement code in measure/.
+
+Two commands do the set-up and the work:
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the chain bench at the typical corner and prints its figures |
+| `make check` | runs the Python tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+
+`make bench BENCH=lo CORNER=slow` runs one bench at one corner while
+designing. CI runs .ci/run, which installs any missing system package and calls
+`make check`.
+
+Table 4 describes the repository.
+
+| Path | Contents |
+|---|---|
+| circuit/ | one hand-written SPICE subcircuit per block, and the top level |
+| bench/ | ngspice testbenches and their Python post scripts |
+| measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
+| tests/ | unit tests of measure/, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, benches and notes on design failures |
+
+## 5. Status
+
+That run ends SIGNOFF OPEN. It meets 19 of the 22 binding rows and both
+stretch rows, and the three rows it cannot measure are on the pending list.
+
+The rows of the Verilog-A model (band flatness and model agreement) are not
+built yet, nor are the drawn lo_core, the datasheet, the feedthrough trim DAC
+and the planned faults; signoff/pending lists each of them. The crossings of
+the specification's ranges have not been run block by block yet.
