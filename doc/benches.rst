@@ -83,8 +83,9 @@ architecture's simulation budget. The post scripts add well under a second.
 
 In CI the configuration runs each bench at the three corners, the chain and
 lo benches also with five mismatch samples at each corner, and the ramp and
-p1db benches once more at -40 C and 3.6 V on the slow process. The whole
-``signoff run`` took 397 s of wall time for its spec check on 8 cores.
+p1db benches once more at -40 C and 3.6 V on the slow process. In the
+sign-off run of 2026-12-21 named in the README, the spec check took 397 s of
+wall time on 8 cores.
 
 3. Measurement
 ==============

@@ -173,6 +173,7 @@ Table 2 lists the four cases of the second review. Each held for the plan.
        The two cascoded npn13G2 in bias (the core's eight-unit device and the
        common-mode regulator) carry PTAT current whenever the core runs, and
        the start-up runs the core as VCC rises. Their NMOS cascode gates sit at
-       one Vgs above one Vbe, 1.70 V at the fast corner.
+       one Vgs above one Vbe, 1.70 V at the fast corner in an operating point
+       of the noise bench's deck run on 2026-12-21.
      - vce_limit, whose ramp bench first scans every npn13G2 at the DC point
        with iref missing
