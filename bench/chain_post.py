@@ -8,9 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
 from measure.deck import numbers
+from measure.levels import average
 from measure.raw import RawError, read_raw
 from measure.spectrum import sidebands
 from measure.tone import MeasureError
@@ -25,12 +24,7 @@ def main():
         result = sidebands(time, plot["rfload"], f_lo, f_bb, settle, periods=int(periods))
 
         # supply current over the same window
-        stop = settle + periods / f_bb
-        inside = (time >= settle) & (time <= stop)
-        if np.count_nonzero(inside) < 4:
-            raise MeasureError("too few points for the supply current")
-        current = -plot["vvcc#branch"]
-        icc = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        icc = average(time, -plot["vvcc#branch"], settle, settle + periods / f_bb)
     except (RawError, MeasureError, KeyError) as error:
         print(f"chain_post: {error}", file=sys.stderr)
         return 1
