@@ -91,7 +91,8 @@ Table 1 lists the thirteen findings of the first review.
      - The planned feed resistors from VR into the Gm collectors were tried
        and let the Gm Vce reach 1.6 V near the baseband peak. The Gm devices
        now run at 1.25 mA each, so the loads carry 2.5 mA a side and sit at
-       2.48 V, with a keep-alive resistor holding each quad on.
+       2.48 V at typical (chain operating point, 2026-12-21), with a keep-alive
+       resistor holding each quad on.
      - function_corners and sideband_suppression at the slow corner,
        p1db_vce_limit
    * - 9

@@ -8,3 +8,5 @@ An operating point followed by a transient, with no reset between them, also
 finished. The runs now differ only by alter on the iref source, which keeps
 the parsed circuit, and the transient has a 2 ns largest step during the ramp.
 All three runs of the bench finish at every corner.
+
+The last statement comes from the sign-off run named in the README.
