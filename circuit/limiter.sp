@@ -30,16 +30,25 @@ xrref     ref_e   gnd     gnd    rppd  w=1u   l=3.62u
 
 * ---- stage 1 ----------------------------------------------------------------
 
-* pair at 1 mA a side, two instances each
-xq1a_1    s1_n    base_p  s1_e   gnd  npn13G2  Nx=2
-xq1a_2    s1_n    base_p  s1_e   gnd  npn13G2  Nx=2
-xq1b_1    s1_p    base_n  s1_e   gnd  npn13G2  Nx=2
-xq1b_2    s1_p    base_n  s1_e   gnd  npn13G2  Nx=2
+* pair at 1 mA a side. Every npn13G2 draws its own 10 % area error, so
+* four single-emitter instances a side average the delay mismatch that sets
+* the I/Q phase error.
+xq1a_1    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1a_2    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1a_3    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1a_4    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1b_1    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+xq1b_2    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+xq1b_3    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+xq1b_4    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
 
-* 2 mA tail, ten units
-xqt1_1    s1_e    ib      t1_e   gnd  npn13G2  Nx=5
-xqt1_2    s1_e    ib      t1_e   gnd  npn13G2  Nx=5
-xrt1      t1_e    gnd     gnd    rppd  w=10u  l=3.62u
+* 2 mA tail, four units at 0.5 mA. They run at 2.5 times the current
+* density of the reference, so their resistor drops 24 mV less.
+xqt1_1    s1_e    ib      t1_e   gnd  npn13G2  Nx=1
+xqt1_2    s1_e    ib      t1_e   gnd  npn13G2  Nx=1
+xqt1_3    s1_e    ib      t1_e   gnd  npn13G2  Nx=1
+xqt1_4    s1_e    ib      t1_e   gnd  npn13G2  Nx=1
+xrt1      t1_e    gnd     gnd    rppd  w=10u  l=2.92u
 
 * collectors at 2.20 V
 xrcm1     vr      s1_cm   gnd  rppd  w=4u  l=2.56u
@@ -49,31 +58,29 @@ xrl1_n    s1_cm   s1_n    gnd  rppd  w=3u  l=2.06u
 
 * ---- stage 2 ----------------------------------------------------------------
 
-* pair at 1.5 mA a side, two instances each
-xq2a_1    out_n   s1_p    s2_e   gnd  npn13G2  Nx=2
-xq2a_2    out_n   s1_p    s2_e   gnd  npn13G2  Nx=2
-xq2b_1    out_p   s1_n    s2_e   gnd  npn13G2  Nx=2
-xq2b_2    out_p   s1_n    s2_e   gnd  npn13G2  Nx=2
+* pair at 1.5 mA a side, four instances a side
+xq2a_1    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
+xq2a_2    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
+xq2a_3    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
+xq2a_4    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
+xq2b_1    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
+xq2b_2    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
+xq2b_3    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
+xq2b_4    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
 
-* 3 mA tail, fifteen units
-xqt2_1    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
-xqt2_2    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
-xqt2_3    s2_e    ib      t2_e   gnd  npn13G2  Nx=5
-xrt2      t2_e    gnd     gnd    rppd  w=15u  l=3.62u
+* 3 mA tail, six units at 0.5 mA
+xqt2_1    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xqt2_2    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xqt2_3    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xqt2_4    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xqt2_5    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xqt2_6    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
+xrt2      t2_e    gnd     gnd    rppd  w=15u  l=2.92u
 
 * quad bases at 2.45 V
 xrcm2     vr      s2_cm   gnd  rppd  w=8u  l=1.28u
 * 0.3 V swing
 xrl2_p    s2_cm   out_p   gnd  rppd  w=4u  l=1.28u
 xrl2_n    s2_cm   out_n   gnd  rppd  w=4u  l=1.28u
-
-* ---- wire loads -------------------------------------------------------------
-
-xw_base_p base_p  gnd     cparasitic  c=5f
-xw_base_n base_n  gnd     cparasitic  c=5f
-xw_s1_p   s1_p    gnd     cparasitic  c=10f
-xw_s1_n   s1_n    gnd     cparasitic  c=10f
-xw_s1_e   s1_e    gnd     cparasitic  c=5f
-xw_s2_e   s2_e    gnd     cparasitic  c=5f
 
 .ends limiter

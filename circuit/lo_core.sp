@@ -13,13 +13,4 @@ xppf      vr  gnd  vcc  band  in_p  in_n  ppf_ip  ppf_in  ppf_qp  ppf_qn  ppf
 xlim_i    vr  gnd  ib_i  ppf_ip  ppf_in  lo_ip  lo_in  limiter
 xlim_q    vr  gnd  ib_q  ppf_qp  ppf_qn  lo_qp  lo_qn  limiter
 
-* ---- wire loads -------------------------------------------------------------
-
-xw_ppf_ip ppf_ip  gnd  cparasitic  c=15f
-xw_ppf_in ppf_in  gnd  cparasitic  c=15f
-xw_ppf_qp ppf_qp  gnd  cparasitic  c=15f
-xw_ppf_qn ppf_qn  gnd  cparasitic  c=15f
-xw_ib_i   ib_i    gnd  cparasitic  c=10f
-xw_ib_q   ib_q    gnd  cparasitic  c=10f
-
 .ends lo_core

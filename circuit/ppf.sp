@@ -111,17 +111,4 @@ xmn_dec3  low_band band_c gnd   gnd  sg13_hv_nmos  w=10u  l=0.45u  ng=2
 xmp_dec3  low_band band_c vcc   vcc  sg13_hv_pmos  w=20u  l=0.45u  ng=4
 +         as=5.3p   ad=3.8p   ps=32.1u  pd=21.5u
 
-* ---- wire loads -------------------------------------------------------------
-
-xw_q_tie  q_tie   gnd     cparasitic  c=10f
-xw_s1_ip  s1_ip   gnd     cparasitic  c=10f
-xw_s1_qp  s1_qp   gnd     cparasitic  c=10f
-xw_s1_in  s1_in   gnd     cparasitic  c=10f
-xw_s1_qn  s1_qn   gnd     cparasitic  c=10f
-xw_s2_ip  s2_ip   gnd     cparasitic  c=10f
-xw_s2_qp  s2_qp   gnd     cparasitic  c=10f
-xw_s2_in  s2_in   gnd     cparasitic  c=10f
-xw_s2_qn  s2_qn   gnd     cparasitic  c=10f
-xw_band   low_band gnd    cparasitic  c=50f
-
 .ends ppf
