@@ -8,7 +8,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test signoff bench clean
+.PHONY: setup sim check test signoff bench mismatch-record clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -23,6 +23,11 @@ sim: setup
 # one bench at one corner while designing: make bench BENCH=lo CORNER=slow
 bench: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# 30 fixed-seed mismatch samples of the chain at typical, outside CI
+mismatch-record: setup
+	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 30
+	$(PYTHON) tools/mismatch_record.py build/signoff/haute_quad.sim.chain/spec/values.csv
 
 # ---- tests and sign-off -------------------------------------------------------
 
