@@ -30,17 +30,13 @@ xrref     ref_e   gnd     gnd    rppd  w=1u   l=3.62u
 
 * ---- stage 1 ----------------------------------------------------------------
 
-* pair at 1 mA a side. Every npn13G2 draws its own 10 % area error, so
-* four single-emitter instances a side average the delay mismatch that sets
-* the I/Q phase error.
-xq1a_1    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
-xq1a_2    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
-xq1a_3    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
-xq1a_4    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
-xq1b_1    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
-xq1b_2    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
-xq1b_3    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
-xq1b_4    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+* pair at 1 mA a side, one single-emitter instance each. Every npn13G2
+* draws its own 10 % area error, and the capacitance error that comes with
+* it, multiplied by the stage's Miller gain and the filter's source
+* impedance, sets the I/Q phase error. One instance a side gives the least
+* absolute capacitance error.
+xq1a      s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1b      s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
 
 * 2 mA tail, four units at 0.5 mA. They run at 2.5 times the current
 * density of the reference, so their resistor drops 24 mV less.
