@@ -7,7 +7,7 @@
 
 .subckt lo_core vr gnd vcc band ib_i ib_q in_p in_n lo_ip lo_in lo_qp lo_qn
 
-xppf      vr  gnd  vcc  band  in_p  in_n  ppf_ip  ppf_in  ppf_qp  ppf_qn  ppf
+xppf      gnd  vcc  band  in_p  in_n  ppf_ip  ppf_in  ppf_qp  ppf_qn  ppf
 
 * I and Q halves mirror each other
 xlim_i    vr  gnd  ib_i  ppf_ip  ppf_in  lo_ip  lo_in  limiter

@@ -9,8 +9,10 @@
 * resistors are 100 kohm because they make the branch slightly resistive,
 * which costs quadrature at the bottom of the low band.
 .subckt ppf_switch_1 a b gate gnd
-xca       a       plate_a       cap_cmim  w=48.03u  l=48.03u
-xcb       b       plate_b       cap_cmim  w=48.03u  l=48.03u
+* drawn as a 125u wide stack, cb between the two halves of ca; both keep the
+* capacitance of a 48.03u square (area and edge terms of cmim)
+xca       a       plate_a       cap_cmim  w=125u  l=9.19u  m=2
+xcb       b       plate_b       cap_cmim  w=125u  l=18.435u
 xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
 xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
 * w Csw Ron 0.05 at 1.5 GHz
@@ -19,8 +21,10 @@ xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=520u  l=0.45u  ng=52
 .ends ppf_switch_1
 
 .subckt ppf_switch_2 a b gate gnd
-xca       a       plate_a       cap_cmim  w=28.91u  l=28.91u
-xcb       b       plate_b       cap_cmim  w=28.91u  l=28.91u
+* drawn as a 45u wide stack, cb between the two halves of ca; both keep the
+* capacitance of a 28.91u square (area and edge terms of cmim)
+xca       a       plate_a       cap_cmim  w=45u  l=9.255u  m=2
+xcb       b       plate_b       cap_cmim  w=45u  l=18.565u
 xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
 xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
 * w Csw Ron 0.05 at 1.5 GHz
@@ -29,8 +33,10 @@ xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=190u  l=0.45u  ng=19
 .ends ppf_switch_2
 
 .subckt ppf_switch_3 a b gate gnd
-xca       a       plate_a       cap_cmim  w=17.06u  l=17.06u
-xcb       b       plate_b       cap_cmim  w=17.06u  l=17.06u
+* drawn as a 24u wide stack, cb between the two halves of ca; both keep the
+* capacitance of a 17.06u square (area and edge terms of cmim)
+xca       a       plate_a       cap_cmim  w=24u  l=6.035u  m=2
+xcb       b       plate_b       cap_cmim  w=24u  l=12.12u
 xrret_a   plate_a gnd     gnd   rppd  w=0.5u  l=194.3u
 xrret_b   plate_b gnd     gnd   rppd  w=0.5u  l=194.3u
 * w Csw Ron 0.05 at 1.5 GHz
@@ -40,7 +46,7 @@ xmsw      plate_a gate    plate_b gnd  sg13_hv_nmos  w=70u  l=0.45u  ng=7
 
 * ---- filter -----------------------------------------------------------------
 
-.subckt ppf vr gnd vcc band in_p in_n i_p i_n q_p q_n
+.subckt ppf gnd vcc band in_p in_n i_p i_n q_p q_n
 
 * Q inputs of the first stage, tied and held at the buffer common mode
 * through 1 kohm halves
@@ -55,10 +61,12 @@ xr1_ip    in_p    s1_ip   gnd  rppd  w=4u  l=2.06u
 xr1_qp    q_tie   s1_qp   gnd  rppd  w=4u  l=2.06u
 xr1_in    in_n    s1_in   gnd  rppd  w=4u  l=2.06u
 xr1_qn    q_tie   s1_qn   gnd  rppd  w=4u  l=2.06u
-xc1_ip    q_tie   s1_ip   cap_cmim  w=20.34u  l=20.34u
-xc1_qp    in_p    s1_qp   cap_cmim  w=20.34u  l=20.34u
-xc1_in    q_tie   s1_in   cap_cmim  w=20.34u  l=20.34u
-xc1_qn    in_n    s1_qn   cap_cmim  w=20.34u  l=20.34u
+* capacitors in halves for the common-centroid rows, each pair the capacitance
+* of the square it replaces: 20.34u, 12.04u and 7.54u
+xc1_ip    q_tie   s1_ip   cap_cmim  w=60u  l=3.41u  m=2
+xc1_qp    in_p    s1_qp   cap_cmim  w=60u  l=3.41u  m=2
+xc1_in    q_tie   s1_in   cap_cmim  w=60u  l=3.41u  m=2
+xc1_qn    in_n    s1_qn   cap_cmim  w=60u  l=3.41u  m=2
 xsw1_ip   q_tie   s1_ip   low_band  gnd  ppf_switch_1
 xsw1_qp   in_p    s1_qp   low_band  gnd  ppf_switch_1
 xsw1_in   q_tie   s1_in   low_band  gnd  ppf_switch_1
@@ -69,10 +77,10 @@ xr2_ip    s1_ip   s2_ip   gnd  rppd  w=4u  l=3.62u
 xr2_qp    s1_qp   s2_qp   gnd  rppd  w=4u  l=3.62u
 xr2_in    s1_in   s2_in   gnd  rppd  w=4u  l=3.62u
 xr2_qn    s1_qn   s2_qn   gnd  rppd  w=4u  l=3.62u
-xc2_ip    s1_qn   s2_ip   cap_cmim  w=12.04u  l=12.04u
-xc2_qp    s1_ip   s2_qp   cap_cmim  w=12.04u  l=12.04u
-xc2_in    s1_qp   s2_in   cap_cmim  w=12.04u  l=12.04u
-xc2_qn    s1_in   s2_qn   cap_cmim  w=12.04u  l=12.04u
+xc2_ip    s1_qn   s2_ip   cap_cmim  w=21u  l=3.42u  m=2
+xc2_qp    s1_ip   s2_qp   cap_cmim  w=21u  l=3.42u  m=2
+xc2_in    s1_qp   s2_in   cap_cmim  w=21u  l=3.42u  m=2
+xc2_qn    s1_in   s2_qn   cap_cmim  w=21u  l=3.42u  m=2
 xsw2_ip   s1_qn   s2_ip   low_band  gnd  ppf_switch_2
 xsw2_qp   s1_ip   s2_qp   low_band  gnd  ppf_switch_2
 xsw2_in   s1_qp   s2_in   low_band  gnd  ppf_switch_2
@@ -83,10 +91,10 @@ xr3_ip    s2_ip   i_p     gnd  rppd  w=4u  l=5.95u
 xr3_qp    s2_qp   q_p     gnd  rppd  w=4u  l=5.95u
 xr3_in    s2_in   i_n     gnd  rppd  w=4u  l=5.95u
 xr3_qn    s2_qn   q_n     gnd  rppd  w=4u  l=5.95u
-xc3_ip    s2_qn   i_p     cap_cmim  w=7.54u  l=7.54u
-xc3_qp    s2_ip   q_p     cap_cmim  w=7.54u  l=7.54u
-xc3_in    s2_qp   i_n     cap_cmim  w=7.54u  l=7.54u
-xc3_qn    s2_in   q_n     cap_cmim  w=7.54u  l=7.54u
+xc3_ip    s2_qn   i_p     cap_cmim  w=8.5u  l=3.315u  m=2
+xc3_qp    s2_ip   q_p     cap_cmim  w=8.5u  l=3.315u  m=2
+xc3_in    s2_qp   i_n     cap_cmim  w=8.5u  l=3.315u  m=2
+xc3_qn    s2_in   q_n     cap_cmim  w=8.5u  l=3.315u  m=2
 xsw3_ip   s2_qn   i_p     low_band  gnd  ppf_switch_3
 xsw3_qp   s2_ip   q_p     low_band  gnd  ppf_switch_3
 xsw3_in   s2_qp   i_n     low_band  gnd  ppf_switch_3
