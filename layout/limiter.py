@@ -1,0 +1,458 @@
+# ----------------------------------------------------------------------------
+# limiter.py    Layout of the two-stage LO limiter
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from metal import box, hwire, label, pin, via, vwire  # noqa: E402
+
+# ---- device sizes -------------------------------------------------------------
+
+# the schematic's values, in um
+CIN_SIDE     = 25.77
+CBIAS_SIDE   = 36.46
+RBIAS_HI     = (0.5, 13.35)
+RBIAS_LO     = (0.5, 39.61)
+RBASE        = (0.5, 38.64)
+RREF         = (1.0, 3.62)
+RTAIL_1      = (10.0, 2.92)
+RTAIL_2      = (15.0, 2.92)
+RCM_1        = (4.0, 2.56)
+RLOAD_1      = (3.0, 2.06)
+RCM_2        = (8.0, 1.28)
+RLOAD_2      = (4.0, 1.28)
+
+# ---- floorplan ----------------------------------------------------------------
+
+PITCH        = 7.10        # npn13G2 cells, 0.4 um between their pSD rings
+BUS_WIDTH    = 0.80
+STUB_WIDTH   = 0.70
+RISER_WIDTH  = 0.60
+
+RAIL_BOTTOM  = 0.20
+RAIL_TOP     = 2.20
+TAIL_ROW     = 12.20
+PAIR_ROW     = 23.40
+LOAD_BASE    = 30.53
+TOP_RAIL     = (37.60, 39.60)
+
+CAP_X        = 1.60
+CIN_N_Y      = 3.20
+CIN_P_Y      = 30.87
+BASE_P_RISER = 29.00
+RES_X        = 31.00
+CBIAS_X      = 33.40
+CBIAS_Y      = 20.30
+GND_RISER    = 71.90
+STAGE_1_X    = 75.00
+STAGE_GAP    = 5.50
+RIGHT_MARGIN = 4.00
+
+# pair row order: dummy, A and B in common centroid, dummy
+PAIR_ORDER   = "DABBAABBAD"
+
+PDK_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+
+# ---- kit devices --------------------------------------------------------------
+
+def npn_cell(layout):
+    """The kit's fixed npn13G2 cell, copied in once."""
+    cell = layout.cell("npn13G2")
+    if cell is not None:
+        return cell
+    kit = pya.Layout()
+    kit.read(PDK_GDS)
+    source = kit.cell("npn13G2")
+    if source is None:
+        raise RuntimeError(f"no npn13G2 cell in {PDK_GDS}")
+    cell = layout.create_cell("npn13G2")
+    cell.copy_tree(source)
+    return cell
+
+
+def pcell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}; is KLAYOUT_PATH set to the kit?")
+    return cell
+
+
+def um(value):
+    return f"{value:.3f}u".replace(".000u", "u")
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def resistor(cell, size, x, y, horizontal=False):
+    """rppd with its body's lower left corner at (x, y).
+
+    Returns the M1 boxes of its two heads, low end first (bottom, or left when
+    horizontal).
+    """
+    width, length = size
+    device = pcell(cell.layout(), "rppd", {"w": um(width), "l": um(length)})
+    if horizontal:
+        place(cell, device, x + length, y, rotation=90)
+        low = pya.DBox(x - 0.43, y + 0.02, x - 0.13, y + width - 0.02)
+        high = pya.DBox(x + length + 0.13, y + 0.02, x + length + 0.43, y + width - 0.02)
+        return low, high
+    place(cell, device, x, y)
+    low = pya.DBox(x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+    high = pya.DBox(x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+    return low, high
+
+
+def capacitor(cell, side, x, y):
+    """cap_cmim with its MIM at (x, y); returns the bottom and top plates."""
+    device = pcell(cell.layout(), "cmim", {"w": um(side), "l": um(side)})
+    place(cell, device, x, y)
+    bottom = pya.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+    top = pya.DBox(x + 0.285, y + 0.285, x + side - 0.285, y + side - 0.285)
+    return bottom, top
+
+
+def substrate_tap(cell, x1, y1, x2, y2):
+    """p+ tap strip with its contacts and Metal1."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    box(cell, "Metal1", x1, y1, x2, y2)
+    size, space, inset = 0.16, 0.25, 0.14
+    count_x = int((x2 - x1 - 2 * inset + space) // (size + space))
+    count_y = int((y2 - y1 - 2 * inset + space) // (size + space))
+    start_x = x1 + (x2 - x1 - count_x * size - (count_x - 1) * space) / 2
+    start_y = y1 + (y2 - y1 - count_y * size - (count_y - 1) * space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            cx = start_x + i * (size + space)
+            cy = start_y + j * (size + space)
+            box(cell, "Cont", cx, cy, cx + size, cy + size)
+
+
+# ---- npn13G2 rows -------------------------------------------------------------
+
+# pins of the kit cell about its origin
+EMITTER_M2 = (-0.925, -0.785, 0.925, 0.770)
+BASE_M1    = (-0.975, -1.260, 0.975, -1.020)
+COLL_M1    = (-0.925, 1.010, 0.925, 1.280)
+CELL_LEFT  = -3.35
+
+
+class Row:
+    """A row of npn13G2 cells on a common pitch, emitters on a Metal2 strap."""
+
+    def __init__(self, cell, x0, y, slots):
+        self.cell = cell
+        self.x0 = x0
+        self.y = y
+        self.slots = slots
+        npn = npn_cell(cell.layout())
+        for slot, kind in enumerate(slots):
+            if kind != " ":
+                place(cell, npn, self.centre(slot), y)
+
+    def centre(self, slot):
+        return self.x0 - CELL_LEFT + slot * PITCH
+
+    def gap(self, slot):
+        """x of the gap to the right of a slot."""
+        return self.centre(slot) + PITCH / 2
+
+    def bus(self, level):
+        """y span of a bus: 1 and 2 above the row, -1 and -2 below."""
+        offsets = {1: (4.10, 4.90), 2: (5.40, 6.20), -1: (-4.30, -3.50), -2: (-5.80, -5.00)}
+        low, high = offsets[level]
+        return self.y + low, self.y + high
+
+    def draw_bus(self, level, x1, x2):
+        low, high = self.bus(level)
+        box(self.cell, "Metal2", x1, low, x2, high)
+
+    def stub(self, slot, terminal, level):
+        """Metal1 from a collector or base to a Metal2 bus, with its via."""
+        x = self.centre(slot)
+        low, high = self.bus(level)
+        half = STUB_WIDTH / 2
+        if terminal == "c":
+            box(self.cell, "Metal1", x - half, self.y + COLL_M1[1], x + half, high)
+        else:
+            box(self.cell, "Metal1", x - half, low, x + half, self.y + BASE_M1[3])
+        via(self.cell, "Metal1", "Metal2", x - half, low, x + half, high)
+
+    def strap(self, first, last):
+        """Emitters of slots first to last joined on Metal2."""
+        box(self.cell, "Metal2", self.centre(first) + EMITTER_M2[0], self.y + EMITTER_M2[1],
+            self.centre(last) + EMITTER_M2[2], self.y + EMITTER_M2[3])
+
+    def short(self, slot, side):
+        """Tie collector to base on Metal1 at one side; returns the bar."""
+        x = self.centre(slot)
+        sign = 1 if side > 0 else -1
+        inner, outer = x + sign * 0.9, x + sign * 2.1
+        bar_inner = x + sign * 1.5
+        box(self.cell, "Metal1", inner, self.y + BASE_M1[1], outer, self.y + BASE_M1[3])
+        box(self.cell, "Metal1", inner, self.y + COLL_M1[1], outer, self.y + COLL_M1[3])
+        box(self.cell, "Metal1", bar_inner, self.y + BASE_M1[1], outer, self.y + COLL_M1[3])
+        return min(bar_inner, outer), max(bar_inner, outer)
+
+    def dummy(self, slot, side, ground_y):
+        """Collector, base and emitter shorted, taken to ground on Metal3."""
+        left, right = self.short(slot, side)
+        x = self.centre(slot)
+        if side > 0:
+            box(self.cell, "Metal2", x + EMITTER_M2[2] - 0.1, self.y + EMITTER_M2[1], right, self.y + EMITTER_M2[3])
+        else:
+            box(self.cell, "Metal2", left, self.y + EMITTER_M2[1], x + EMITTER_M2[0] + 0.1, self.y + EMITTER_M2[3])
+        via(self.cell, "Metal1", "Metal3", left, self.y + EMITTER_M2[1], right, self.y + EMITTER_M2[3])
+        box(self.cell, "Metal3", left, ground_y[0], right, self.y + EMITTER_M2[3])
+        via(self.cell, "Metal2", "Metal3", left, ground_y[0], right, ground_y[1])
+
+
+# ---- one gain stage -----------------------------------------------------------
+
+def stage(cell, x0, tail_slots, tail_size, load_size, cm_size, nets):
+    """Pair row over its tail row, loads above; returns the pair row and tail row."""
+    pair = Row(cell, x0, PAIR_ROW, PAIR_ORDER)
+    tails = Row(cell, x0, TAIL_ROW, tail_slots)
+    rail = (RAIL_BOTTOM, RAIL_TOP)
+
+    # pair: collectors up, bases down, emitters on the strap
+    first, last = 1, len(PAIR_ORDER) - 2
+    left_edge = pair.centre(first) - STUB_WIDTH
+    right_edge = pair.centre(last) + STUB_WIDTH
+    for level in (1, 2):
+        pair.draw_bus(level, left_edge, right_edge)
+    for level in (-1, -2):
+        pair.draw_bus(level, left_edge, right_edge)
+    for slot, kind in enumerate(PAIR_ORDER):
+        if kind == "A":
+            pair.stub(slot, "c", 1)
+            pair.stub(slot, "b", -1)
+        elif kind == "B":
+            pair.stub(slot, "c", 2)
+            pair.stub(slot, "b", -2)
+    pair.strap(first, last)
+    pair.dummy(0, -1, rail)
+    pair.dummy(len(PAIR_ORDER) - 1, 1, rail)
+
+    # tails: collectors to the pair's emitters, bases on ib
+    units = [slot for slot, kind in enumerate(tail_slots) if kind == "T"]
+    tails.draw_bus(1, tails.centre(units[0]) - STUB_WIDTH, tails.centre(units[-1]) + STUB_WIDTH)
+    for slot in units:
+        tails.stub(slot, "c", 1)
+        tails.stub(slot, "b", -1)
+    tails.strap(units[0], units[-1])
+    for slot, kind in enumerate(tail_slots):
+        if kind == "D":
+            tails.dummy(slot, -1 if slot < units[0] else 1, rail)
+
+    # tail collectors up to the pair's emitter strap
+    bus_low, bus_high = tails.bus(1)
+    for slot in units[:-1]:
+        x = tails.gap(slot)
+        vwire(cell, "Metal3", x, bus_low, PAIR_ROW + 0.7, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", x - 0.3, bus_low, x + 0.3, bus_high)
+        via(cell, "Metal2", "Metal3", x - 0.3, PAIR_ROW - 0.7, x + 0.3, PAIR_ROW + 0.7)
+
+    # degeneration under the tails, to the ground rail
+    middle = (tails.centre(units[0]) + tails.centre(units[-1])) / 2
+    width, _ = tail_size
+    low, high = resistor(cell, tail_size, middle - width / 2, 3.40)
+    box(cell, "Metal1", low.left, 1.5, low.right, low.top)
+    for slot in units[:-1]:
+        x = tails.gap(slot)
+        via(cell, "Metal1", "Metal3", x - 0.3, high.bottom, x + 0.3, high.top)
+        vwire(cell, "Metal3", x, high.bottom, TAIL_ROW + 0.7, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", x - 0.3, TAIL_ROW - 0.7, x + 0.3, TAIL_ROW + 0.7)
+
+    # loads with a dummy each side, their common node, and the level resistor
+    load_w, load_l = load_size
+    step = load_w + 1.6
+    centre = (pair.centre(first) + pair.centre(last)) / 2
+    lefts = [centre - 2 * step + 0.8 + k * step for k in range(4)]
+    heads = [resistor(cell, load_size, x, LOAD_BASE) for x in lefts]
+    common_low = heads[0][1].bottom
+    cm_w, cm_l = cm_size
+    cm_y = LOAD_BASE + load_l + 0.43 + 1.00 + 0.43
+    cm_low, cm_high = resistor(cell, cm_size, centre - cm_w / 2, cm_y)
+    box(cell, "Metal1", lefts[0] - 0.8, common_low, lefts[3] + load_w + 0.8, cm_low.top)
+    for k in (0, 3):
+        outer = lefts[k] - 0.8 if k == 0 else lefts[k] + load_w + 0.4
+        box(cell, "Metal1", outer, heads[k][0].bottom, outer + 0.4, cm_low.top)
+        if k == 0:
+            box(cell, "Metal1", outer, heads[k][0].bottom, lefts[k] + 0.3, heads[k][0].top)
+        else:
+            box(cell, "Metal1", lefts[k] + load_w - 0.3, heads[k][0].bottom, outer + 0.4, heads[k][0].top)
+    box(cell, "Metal1", cm_high.left, cm_high.bottom, cm_high.right, TOP_RAIL[0] + 0.5)
+
+    # load p to bus 2, load n to bus 1
+    for k, level in ((1, 2), (2, 1)):
+        head = heads[k][0]
+        x = (head.left + head.right) / 2
+        via(cell, "Metal1", "Metal3", x - 0.3, head.bottom, x + 0.3, head.top)
+        bus_low, bus_high = pair.bus(level)
+        vwire(cell, "Metal3", x, bus_low, head.top, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", x - 0.3, bus_low, x + 0.3, bus_high)
+
+    label(cell, nets["cm"], "Metal1", centre, (common_low + cm_low.top) / 2)
+    return pair, tails
+
+
+# ---- limiter ------------------------------------------------------------------
+
+def draw(layout):
+    cell = layout.create_cell("limiter")
+
+    # ---- stages
+    stage_2_x = STAGE_1_X + 9 * PITCH + 6.7 + STAGE_GAP
+    pair_1, tails_1 = stage(cell, STAGE_1_X, " DRTTTTD", RTAIL_1, RLOAD_1, RCM_1,
+                            {"cm": "s1_cm"})
+    pair_2, tails_2 = stage(cell, stage_2_x, " DTTTTTTD", RTAIL_2, RLOAD_2, RCM_2,
+                            {"cm": "s2_cm"})
+    right = pair_2.centre(9) + 3.35 + RIGHT_MARGIN
+
+    # ---- tail reference
+    ref_slot = 2
+    ref_x = tails_1.gap(ref_slot - 1)
+    tails_1.short(ref_slot, 1)
+    tails_1.stub(ref_slot, "b", -1)
+    centre = tails_1.centre(ref_slot)
+    box(cell, "Metal2", ref_x - 0.3, TAIL_ROW + EMITTER_M2[1], centre + EMITTER_M2[0] + 0.1,
+        TAIL_ROW + EMITTER_M2[3])
+    ref_w, _ = RREF
+    low, high = resistor(cell, RREF, ref_x - ref_w / 2, 3.40)
+    box(cell, "Metal1", low.left, 1.5, low.right, low.top)
+    via(cell, "Metal1", "Metal3", high.left, high.bottom, high.right, high.top)
+    vwire(cell, "Metal3", ref_x, high.bottom, TAIL_ROW + 0.7, RISER_WIDTH)
+    via(cell, "Metal2", "Metal3", ref_x - 0.3, TAIL_ROW - 0.7, ref_x + 0.3, TAIL_ROW + 0.7)
+
+    # ---- bias current bus across both tail rows
+    ib_low, ib_high = tails_1.bus(-1)
+    box(cell, "Metal2", tails_1.centre(ref_slot) - STUB_WIDTH, ib_low,
+        tails_2.centre(7) + STUB_WIDTH, ib_high)
+    ib_x = tails_1.gap(ref_slot)
+    via(cell, "Metal2", "Metal3", ib_x - 0.3, ib_low, ib_x + 0.3, ib_high)
+    vwire(cell, "Metal3", ib_x, 0.0, ib_high, RISER_WIDTH)
+    pin(cell, "ib", "Metal3", ib_x - 0.3, 0.0, ib_x + 0.3, 0.6)
+
+    # ---- stage 1 collectors to stage 2 bases
+    gap_n = pair_1.centre(9) + 3.35 + 1.6
+    gap_p = gap_n + 1.6
+    for net_x, upper, lower in ((gap_n, 1, -2), (gap_p, 2, -1)):
+        up_low, up_high = pair_1.bus(upper)
+        down_low, down_high = pair_2.bus(lower)
+        box(cell, "Metal2", pair_1.centre(8), up_low, net_x + 0.3, up_high)
+        box(cell, "Metal2", net_x - 0.3, down_low, pair_2.centre(1), down_high)
+        vwire(cell, "Metal3", net_x, down_low, up_high, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", net_x - 0.3, up_low, net_x + 0.3, up_high)
+        via(cell, "Metal2", "Metal3", net_x - 0.3, down_low, net_x + 0.3, down_high)
+
+    # ---- outputs: stage 2 collectors to the right edge
+    for level, name in ((1, "out_n"), (2, "out_p")):
+        low, high = pair_2.bus(level)
+        box(cell, "Metal2", pair_2.centre(8), low, right, high)
+        pin(cell, name, "Metal2", right - 0.8, low, right, high)
+
+    # ---- input coupling
+    cin_n_bottom, cin_n_top = capacitor(cell, CIN_SIDE, CAP_X, CIN_N_Y)
+    cin_p_bottom, cin_p_top = capacitor(cell, CIN_SIDE, CAP_X, CIN_P_Y)
+    for name, plate in (("in_n", cin_n_top), ("in_p", cin_p_top)):
+        middle = (plate.bottom + plate.top) / 2
+        box(cell, "TopMetal1", 0.0, middle - 1.0, plate.left + 1.0, middle + 1.0)
+        pin(cell, name, "TopMetal1", 0.0, middle - 1.0, 1.0, middle + 1.0)
+
+    # base n: pair 1 bus 2 into the lower plate
+    low, high = pair_1.bus(-2)
+    box(cell, "Metal2", cin_n_bottom.right - 3.0, low, pair_1.centre(1), high)
+    via(cell, "Metal2", "Metal5", cin_n_bottom.right - 3.0, low, cin_n_bottom.right - 1.0, high)
+
+    # base p: pair 1 bus 1 up the riser into the upper plate
+    low, high = pair_1.bus(-1)
+    box(cell, "Metal2", BASE_P_RISER - 0.3, low, pair_1.centre(1), high)
+    tab = cin_p_bottom.bottom + 0.8
+    vwire(cell, "Metal3", BASE_P_RISER, low, tab + 1.0, RISER_WIDTH)
+    via(cell, "Metal2", "Metal3", BASE_P_RISER - 0.3, low, BASE_P_RISER + 0.3, high)
+    box(cell, "Metal5", cin_p_bottom.right - 0.5, tab, BASE_P_RISER + 0.3, tab + 1.0)
+    via(cell, "Metal3", "Metal5", BASE_P_RISER - 0.3, tab, BASE_P_RISER + 0.3, tab + 1.0)
+
+    # ---- bias divider and base feeds, laid along x
+    rows = {"rbias_lo": 4.0, "rbase_n": 6.5, "rbase_p": 9.0, "rbias_hi": 11.5}
+    sizes = {"rbias_lo": RBIAS_LO, "rbase_n": RBASE, "rbase_p": RBASE, "rbias_hi": RBIAS_HI}
+    ends = {name: resistor(cell, sizes[name], RES_X, y, horizontal=True) for name, y in rows.items()}
+    spine_left = RES_X - 0.70
+    box(cell, "Metal1", spine_left, rows["rbias_lo"], RES_X - 0.13, rows["rbias_hi"] + 0.5)
+
+    # right ends: ground, bases, and VR
+    end = ends["rbias_lo"][1]
+    box(cell, "Metal1", end.left, 1.5, end.right, end.top)
+    end = ends["rbase_p"][1]
+    via(cell, "Metal1", "Metal3", end.left, end.bottom - 0.07, end.right, end.top + 0.07)
+    low, high = pair_1.bus(-1)
+    box(cell, "Metal3", end.left, end.bottom, end.right, high)
+    via(cell, "Metal2", "Metal3", end.left, low, end.right, high)
+    end = ends["rbase_n"][1]
+    riser = end.right + 0.6
+    box(cell, "Metal1", end.left, end.bottom, riser + 0.6, end.top)
+    via(cell, "Metal1", "Metal3", riser, end.bottom, riser + 0.6, end.top)
+    low, high = pair_1.bus(-2)
+    box(cell, "Metal3", riser, end.bottom, riser + 0.6, high)
+    via(cell, "Metal2", "Metal3", riser, low, riser + 0.6, high)
+    end = ends["rbias_hi"][1]
+    via(cell, "Metal1", "Metal4", end.left, end.bottom - 0.07, end.right, end.top + 0.07)
+    box(cell, "Metal4", end.left, RAIL_BOTTOM, end.right, end.top)
+
+    # bias node up to the decoupling capacitor's top plate
+    cbias_bottom, cbias_top = capacitor(cell, CBIAS_SIDE, CBIAS_X, CBIAS_Y)
+    stack_y = CBIAS_Y + 0.2
+    via(cell, "Metal1", "Metal3", spine_left, rows["rbias_hi"], RES_X - 0.13, rows["rbias_hi"] + 0.5)
+    box(cell, "Metal3", spine_left, rows["rbias_hi"], spine_left + 0.6, stack_y + 1.64)
+    via(cell, "Metal3", "TopMetal1", spine_left, stack_y, spine_left + 1.64, stack_y + 1.64)
+    box(cell, "TopMetal1", spine_left, stack_y, cbias_top.left + 1.0, stack_y + 1.64)
+    label(cell, "bias", "Metal1", spine_left + 0.3, rows["rbase_n"] + 0.25)
+
+    # bottom plate to ground
+    tab = CBIAS_Y + 0.2
+    box(cell, "Metal5", cbias_bottom.right - 0.5, tab, GND_RISER + 0.3, tab + 1.0)
+    via(cell, "Metal3", "Metal5", GND_RISER - 0.3, tab, GND_RISER + 0.3, tab + 1.0)
+    box(cell, "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, tab + 1.0)
+    via(cell, "Metal2", "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, RAIL_TOP)
+
+    # ---- rails
+    # ground along the bottom edge over a substrate tap, VR on Metal4 above it
+    substrate_tap(cell, 0.6, 0.6, right - 0.6, 1.8)
+    box(cell, "Metal1", 0.0, RAIL_BOTTOM, right, RAIL_TOP)
+    via(cell, "Metal1", "Metal2", 0.0, RAIL_BOTTOM, right, RAIL_TOP)
+    box(cell, "Metal4", 0.0, RAIL_BOTTOM, right, RAIL_TOP)
+    pin(cell, "gnd", "Metal2", right - 2.0, RAIL_BOTTOM, right, RAIL_TOP)
+    pin(cell, "vr", "Metal4", right - 2.0, RAIL_BOTTOM, right, RAIL_TOP)
+
+    # VR along the top of both stages, down to the bottom rail at each side
+    rail_left = STAGE_1_X - 2.4
+    box(cell, "Metal1", rail_left, TOP_RAIL[0], right, TOP_RAIL[1])
+    for x in (rail_left, right - 2.0):
+        via(cell, "Metal1", "Metal4", x, TOP_RAIL[0], x + 2.0, TOP_RAIL[1])
+        box(cell, "Metal4", x, RAIL_BOTTOM, x + 2.0, TOP_RAIL[1])
+
+    label(cell, "base_p", "Metal3", BASE_P_RISER, 22.0)
+    label(cell, "base_n", "Metal2", pair_1.centre(0), sum(pair_1.bus(-2)) / 2)
+    return cell
+
+
+# ---- stand-alone run ------------------------------------------------------------
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/limiter.gds")
