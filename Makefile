@@ -4,11 +4,13 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test signoff bench clean
+.PHONY: setup sim check test layout signoff bench clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -26,10 +28,14 @@ bench: setup
 
 # ---- tests and sign-off -------------------------------------------------------
 
-check: setup test signoff
+check: setup test layout signoff
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# lo_core GDS from its klayout.db script, with the kit's PCells
+layout: setup
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
 
 signoff:
 	@cat signoff/pending
