@@ -9,7 +9,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from metal import box, hwire, label, pin, via, vwire  # noqa: E402
+from metal import box, label, pin, via, vwire  # noqa: E402
 
 # ---- device sizes -------------------------------------------------------------
 
@@ -30,7 +30,6 @@ RLOAD_2      = (4.0, 1.28)
 # ---- floorplan ----------------------------------------------------------------
 
 PITCH        = 7.10        # npn13G2 cells, 0.4 um between their pSD rings
-BUS_WIDTH    = 0.80
 STUB_WIDTH   = 0.70
 RISER_WIDTH  = 0.60
 

@@ -24,9 +24,9 @@ CHANNEL_MIN   = 3.00       # least half height of the channel between the limite
 SHIELD_WIDTH  = 2.00
 BIAS_WIRE     = 0.60
 
-# Length of every limiter output wire, from the limiter's edge to the pin of
-# lo_core. I and Q must stay equal, since any difference in their load turns
-# straight into LO phase error.
+# Output wires, from each limiter's edge to the pins of lo_core. A difference
+# between the I and Q wires loads one limiter more than the other and shows
+# up directly as LO phase error.
 OUTPUT_LENGTH = 20.0
 
 MIRROR = pya.DTrans(pya.DTrans.M0)
