@@ -125,7 +125,7 @@ def draw(layout):
     pin(top, "gnd", "Metal2", edge - 2.0, half_gap / 2 + 0.6, edge, rail)
     pin(top, "vr", "Metal4", edge - 2.0, -rail, edge, rail)
 
-    # ---- limiter outputs, equal length for I and Q
+    # ---- limiter outputs to the edge
     draw_outputs(top, limiter_pins, place_i, ("lo_ip", "lo_in"), OUTPUT_LENGTH)
     draw_outputs(top, limiter_pins, place_q, ("lo_qp", "lo_qn"), OUTPUT_LENGTH)
 
