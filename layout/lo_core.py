@@ -167,9 +167,9 @@ def draw_filter_ground(cell, ground_pin, outline, filter_right, limiter_x, half_
         y = sign * top_y
         hwire(cell, "Metal2", area.center().x - 1.0, strap + 1.0, y, SHIELD_WIDTH)
     run = top_y if area.center().y > 0 else -top_y
-    box(cell, "Metal2", area.left, min(area.bottom, run), area.right, max(area.top, run))
+    box(cell, metal, area.left, min(area.bottom, run), area.right, max(area.top, run))
     if metal != "Metal2":
-        via(cell, metal, "Metal2", area.left, area.bottom, area.right, area.top)
+        via(cell, metal, "Metal2", area.left, run - SHIELD_WIDTH / 2, area.right, run + SHIELD_WIDTH / 2)
 
 
 # ---- stand-alone run ------------------------------------------------------------
