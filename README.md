@@ -101,14 +101,17 @@ them, installs:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list, signoff/pending.
 - ngspice (45 was used) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout (0.30.8 was used), which runs the layout scripts with the kit's
+  PCells.
 - Python 3 with NumPy, for the measurement code in measure/.
 
-Two commands do the set-up and the work:
+Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the chain bench at the typical corner and prints its figures |
-| `make check` | runs the Python tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py |
+| `make check` | runs the Python tests, draws lo_core, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
 designing. CI runs .ci/run, which installs any missing system package and calls
@@ -119,10 +122,11 @@ Table 4 describes the repository.
 | Path | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block, and the top level |
+| layout/ | klayout.db scripts that draw lo_core, the filter and the limiter, and their wiring helpers |
 | bench/ | ngspice testbenches and their Python post scripts |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
-| tests/ | unit tests of measure/, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, benches and notes on design failures |
 
 ## 5. Status
