@@ -7,6 +7,8 @@ haute-quad testbenches
 
 Every bench is a plain ngspice deck in bench/ that instantiates the top level
 (``xdut``) or, for the stability bench, the blocks wired as in the top level.
+The lo_core bench instantiates lo_core alone, between the real LO buffer and
+the real mixer.
 The supply comes from ``{vdd}``, and signoff supplies the corner's models,
 temperature and parameters. Each run uses one thread and Gear integration with
 reltol of 1e-4 in the transient benches.
@@ -54,6 +56,15 @@ architecture's simulation budget. The post scripts add well under a second.
        100 points a period.
      - 4.5 s (0.3 GHz), 6.5 s (5 GHz), fast corner
      - 0.5 min
+   * - lo_core
+     - phase_err_deg, amp_imb_db
+     - The extracted lo_core of signoff/lo_core.toml, fed by the LO buffer
+       from the usual LO source and loaded by both Gilbert cells of the mixer
+       with the baseband at its common mode. VR at 2.75 V, 200 uA into ib_i,
+       ib_q and the buffer's bias input. 2.4 GHz LO at -6 dBm in the high band,
+       5 ns to settle, then four whole periods at 100 points a period.
+     - 132 s (typical, extracted, 2026-12-22)
+     - part of the 50 min for faults and extraction
    * - p1db
      - op1db_dbm, vce_max_v
      - 2.4 GHz LO at -6 dBm, baseband stepped through 0.1, 0.2, 0.4, 0.6, 0.8
@@ -87,6 +98,12 @@ p1db benches once more at -40 C and 3.6 V on the slow process. In the
 sign-off run of 2026-12-21 named in the README, the spec check took 397 s of
 wall time on 8 cores.
 
+signoff/lo_core.toml runs the lo_core bench once at each corner on the
+extracted core. Most of its CPU time goes to the 2,693 wiring capacitors of the
+extraction, since the same typical run without them took 16 s. Tripling the
+settling time to 15 ns moved its phase error by at most 0.002 degree on the
+schematic at the typical and fast corners (2026-12-22).
+
 3. Measurement
 ==============
 
@@ -108,6 +125,9 @@ less 90 degrees) and of the amplitude imbalance of the fundamentals. It also
 prints the lowest DC level of the filter outputs and limiter bases, the
 operating-point check of the filter's Q half, and the smaller limiter output
 swing per side (a quarter of the differential peak-to-peak).
+
+lo_core_post.py measures the outputs of lo_core in the same way and prints the
+same two figures, with the DC level of the buffer outputs in its log.
 
 3.3 Compression
 ---------------

@@ -135,6 +135,14 @@ That run ends SIGNOFF OPEN. It meets 19 of the 22 binding rows and both
 stretch rows, and the three rows it cannot measure are on the pending list.
 
 The rows of the Verilog-A model (band flatness and model agreement) are not
-built yet, nor are the drawn lo_core, the datasheet, the feedthrough trim DAC
-and the planned faults; signoff/pending lists each of them. The crossings of
-the specification's ranges have not been run block by block yet.
+built yet, nor are the datasheet, the feedthrough trim DAC and the planned
+faults other than the layout fault; signoff/pending lists each of them. The
+crossings of the specification's ranges have not been run block by block yet.
+
+lo_core is drawn (layout/lo_core.py, 588.6 by 284.3 um) and signed off alone
+by signoff/lo_core.toml. In its run of 2026-12-22 (signoff 1.6c) the kit's DRC
+deck found no error, LVS matched, and the extracted core held its row with a
+worst LO phase error of 0.149 degree at 2.4 GHz in the high band (slow corner).
+The rows of Table 2 still come from the schematic, since haute_quad.toml does
+not take the layout of lo_core yet, and the layout fault
+(tests/faults/q_output_wires.patch) is not listed in a configuration yet.
