@@ -76,6 +76,12 @@ def npn_cell(layout):
     return cell
 
 
+def require_kit():
+    if pya.Library.library_by_name("SG13_dev") is None:
+        raise RuntimeError("the kit's PCell library SG13_dev is not loaded; "
+                           "run KLayout with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+
+
 def pcell(layout, name, params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
@@ -309,6 +315,7 @@ def stage(cell, x0, tail_slots, tail_size, load_size, cm_size, nets):
 # ---- limiter ------------------------------------------------------------------
 
 def draw(layout):
+    require_kit()
     cell = layout.create_cell("limiter")
 
     # ---- stages
