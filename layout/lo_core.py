@@ -66,6 +66,7 @@ def columns(upper, lower, first, pitch):
 # ---- lo_core ------------------------------------------------------------------
 
 def draw(layout):
+    limiter.require_kit()
     top = layout.create_cell("lo_core")
     filter_cell = ppf.draw(layout)
     limiter_cell = limiter.draw(layout)
