@@ -13,10 +13,12 @@
 * 1 pF, well above the base capacitance
 xcin_p    in_p    base_p        cap_cmim  w=25.77u  l=25.77u
 xcin_n    in_n    base_n        cap_cmim  w=25.77u  l=25.77u
-* 2.05 V, 0.745 of VR, 100 uA
-xrbias_hi vr      bias    gnd  rppd  w=0.5u  l=13.35u
+* divider at 100 uA: stage 2 bases at 2.20 V, stage 1 bases at 2.05 V
+xrbias_hi vr      bias2   gnd  rppd  w=0.5u  l=10.31u
+xrbias_md bias2   bias    gnd  rppd  w=0.5u  l=2.62u
 xrbias_lo bias    gnd     gnd  rppd  w=0.5u  l=39.61u
 xcbias    bias    gnd           cap_cmim  w=36.46u  l=36.46u
+xcbias2   bias2   gnd           cap_cmim  w=36.46u  l=36.46u
 * 8 MHz corner with the coupling capacitors
 xrbase_p  bias    base_p  gnd  rppd  w=0.5u  l=38.64u
 xrbase_n  bias    base_n  gnd  rppd  w=0.5u  l=38.64u
@@ -52,17 +54,29 @@ xrcm1     vr      s1_cm   gnd  rppd  w=4u  l=2.56u
 xrl1_p    s1_cm   s1_p    gnd  rppd  w=3u  l=2.06u
 xrl1_n    s1_cm   s1_n    gnd  rppd  w=3u  l=2.06u
 
+* ---- interstage coupling -----------------------------------------------------
+
+* Stage 2 is AC-coupled. DC-coupled, it took the stage 1 offset times the
+* stage 1 gain, and up to 70 mV of offset at the output moved the quad's
+* duty cycle to 60 % and cost 4.5 % of that mixer's gain.
+* 1 pF against about 50 fF of stage 2 input
+xcc_p     s1_p    base2_p       cap_cmim  w=25.77u  l=25.77u
+xcc_n     s1_n    base2_n       cap_cmim  w=25.77u  l=25.77u
+* 20 kohm, 8 MHz corner as at the input, so the high-pass adds no AM-to-PM at 0.3 GHz
+xrb2_p    bias2   base2_p gnd  rppd  w=0.5u  l=38.64u
+xrb2_n    bias2   base2_n gnd  rppd  w=0.5u  l=38.64u
+
 * ---- stage 2 ----------------------------------------------------------------
 
 * pair at 1.5 mA a side, four instances a side
-xq2a_1    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
-xq2a_2    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
-xq2a_3    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
-xq2a_4    out_n   s1_p    s2_e   gnd  npn13G2  Nx=1
-xq2b_1    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
-xq2b_2    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
-xq2b_3    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
-xq2b_4    out_p   s1_n    s2_e   gnd  npn13G2  Nx=1
+xq2a_1    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_2    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_3    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_4    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
+xq2b_1    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_2    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_3    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_4    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
 
 * 3 mA tail, six units at 0.5 mA
 xqt2_1    s2_e    ib      t2_e   gnd  npn13G2  Nx=1

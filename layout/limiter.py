@@ -52,8 +52,10 @@ STAGE_1_X    = 75.00
 STAGE_GAP    = 5.50
 RIGHT_MARGIN = 4.00
 
-# pair row order: dummy, A and B in common centroid, dummy
-PAIR_ORDER   = "DABBAABBAD"
+# pair rows: stage 1 has one device a side between dummies, stage 2 four a
+# side in common centroid; both rows share one centre
+PAIR_ORDER_1 = "   DABD   "
+PAIR_ORDER_2 = "DABBAABBAD"
 
 PDK_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
@@ -224,21 +226,22 @@ class Row:
 
 # ---- one gain stage -----------------------------------------------------------
 
-def stage(cell, x0, tail_slots, tail_size, load_size, cm_size, nets):
+def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets):
     """Pair row over its tail row, loads above; returns the pair row and tail row."""
-    pair = Row(cell, x0, PAIR_ROW, PAIR_ORDER)
+    pair = Row(cell, x0, PAIR_ROW, pair_order)
     tails = Row(cell, x0, TAIL_ROW, tail_slots)
     rail = (RAIL_BOTTOM, RAIL_TOP)
 
     # pair: collectors up, bases down, emitters on the strap
-    first, last = 1, len(PAIR_ORDER) - 2
+    devices = [slot for slot, kind in enumerate(pair_order) if kind in "AB"]
+    first, last = devices[0], devices[-1]
     left_edge = pair.centre(first) - STUB_WIDTH
     right_edge = pair.centre(last) + STUB_WIDTH
     for level in (1, 2):
         pair.draw_bus(level, left_edge, right_edge)
     for level in (-1, -2):
         pair.draw_bus(level, left_edge, right_edge)
-    for slot, kind in enumerate(PAIR_ORDER):
+    for slot, kind in enumerate(pair_order):
         if kind == "A":
             pair.stub(slot, "c", 1)
             pair.stub(slot, "b", -1)
@@ -246,8 +249,9 @@ def stage(cell, x0, tail_slots, tail_size, load_size, cm_size, nets):
             pair.stub(slot, "c", 2)
             pair.stub(slot, "b", -2)
     pair.strap(first, last)
-    pair.dummy(0, -1, rail)
-    pair.dummy(len(PAIR_ORDER) - 1, 1, rail)
+    for slot, kind in enumerate(pair_order):
+        if kind == "D":
+            pair.dummy(slot, -1 if slot < first else 1, rail)
 
     # tails: collectors to the pair's emitters, bases on ib
     units = [slot for slot, kind in enumerate(tail_slots) if kind == "T"]
@@ -320,9 +324,9 @@ def draw(layout):
 
     # ---- stages
     stage_2_x = STAGE_1_X + 9 * PITCH + 6.7 + STAGE_GAP
-    pair_1, tails_1 = stage(cell, STAGE_1_X, " DRTTTTD", RTAIL_1, RLOAD_1, RCM_1,
+    pair_1, tails_1 = stage(cell, STAGE_1_X, PAIR_ORDER_1, " DRTTTTD", RTAIL_1, RLOAD_1, RCM_1,
                             {"cm": "s1_cm"})
-    pair_2, tails_2 = stage(cell, stage_2_x, " DTTTTTTD", RTAIL_2, RLOAD_2, RCM_2,
+    pair_2, tails_2 = stage(cell, stage_2_x, PAIR_ORDER_2, " DTTTTTTD", RTAIL_2, RLOAD_2, RCM_2,
                             {"cm": "s2_cm"})
     right = pair_2.centre(9) + 3.35 + RIGHT_MARGIN
 
