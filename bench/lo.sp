@@ -50,8 +50,8 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)
-+ v(xdut.xlo_core.xlim_i.base_p) v(xdut.xlo_core.xlim_i.base_n)
-+ v(xdut.xlo_core.xlim_q.base_p) v(xdut.xlo_core.xlim_q.base_n)
++ v(xdut.xlo_core.xlim_i_base_p) v(xdut.xlo_core.xlim_i_base_n)
++ v(xdut.xlo_core.xlim_q_base_p) v(xdut.xlo_core.xlim_q_base_n)
 tran $&tstep $&tstop $&tstart $&tstep
 write lo.raw
 .endc

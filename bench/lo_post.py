@@ -17,8 +17,8 @@ from measure.tone import MeasureError
 # filter outputs, and the limiter bases behind their coupling capacitors
 LIMITER_INPUTS = ("xdut.xlo_core.ppf_ip", "xdut.xlo_core.ppf_in",
                   "xdut.xlo_core.ppf_qp", "xdut.xlo_core.ppf_qn",
-                  "xdut.xlo_core.xlim_i.base_p", "xdut.xlo_core.xlim_i.base_n",
-                  "xdut.xlo_core.xlim_q.base_p", "xdut.xlo_core.xlim_q.base_n")
+                  "xdut.xlo_core.xlim_i_base_p", "xdut.xlo_core.xlim_i_base_n",
+                  "xdut.xlo_core.xlim_q_base_p", "xdut.xlo_core.xlim_q_base_n")
 
 
 def main():

@@ -1,0 +1,30 @@
+# LO phase error under mismatch
+
+The first cut reached 0.99 degree of LO phase error at 2.4 GHz in five mismatch samples a corner, and 40.6 dBc of sideband suppression, while its nominal error was below 0.02 degree. The spread was traced to the limiter, and within it to the npn13G2 area error. The kit draws a 10 % sigma of emitter area for every instance whatever its size, and the area scales the junction capacitances along with the saturation current. Stage 1 sees its input capacitance through its Miller gain and through the filter's source impedance, so an area error there turns into a delay difference between the I and Q limiters.
+
+The runs were made on the lo bench's deck at typical, 2.4 GHz, high band and -6 dBm with the kit's mismatch models, with mm_ok=0 on every device outside the group under test, on 2026-12-22. Table 1 lists them.
+
+| Devices with mismatch | Seeds | Phase error, rms | Largest |
+|---|---|---|---|
+| every device, first cut | 101 to 140 | 0.63 deg | 1.56 deg |
+| limiter only | 101 to 112 | 0.83 deg | 1.88 deg |
+| limiter npn13G2 only | 101 to 112 | 0.83 deg | 2.25 deg |
+| limiter resistors and capacitors | 101 to 112 | 0.06 deg | 0.11 deg |
+| filter resistors | 101 to 112 | 0.09 deg | 0.17 deg |
+| filter capacitors | 101 to 112 | 0.01 deg | 0.03 deg |
+| mixer | 101 to 112 | 0.09 deg | 0.22 deg |
+| LO buffer, bias and rail | 101 to 112 | 0.01 deg | 0.02 deg |
+
+A DC offset of 10 mV forced at the input of either limiter stage moved the nominal phase by at most 0.03 degree, so the Vbe offset is not the cause. More instances do not help either, because the absolute capacitance error of a node grows with the square root of the number of instances on it.
+
+Table 2 gives the limiter variants, each with every device in mismatch over seeds 101 to 140.
+
+| Stage 1 pair | Stage 2 pair | Phase error, rms | Largest | LO swing per side, nominal |
+|---|---|---|---|---|
+| two Nx=2 a side (first cut) | two Nx=2 a side | 0.63 deg | 1.56 deg | 0.152 V |
+| four Nx=1 a side | four Nx=1 a side | 0.53 deg | 1.33 deg | 0.153 V |
+| two Nx=1 a side | four Nx=1 a side | 0.39 deg | 0.95 deg | 0.152 V |
+| one Nx=1 a side | four Nx=1 a side | 0.35 deg | 0.77 deg | 0.150 V |
+| one Nx=1 a side | one Nx=1 a side | 0.35 deg | 0.82 deg | 0.138 V |
+
+Stage 1 now has one Nx=1 device a side at 1 mA, and stage 2 four a side. The tails are Nx=1 units at 0.5 mA with rppd degeneration. An attempt with hv NMOS tails gave the same spread, but the whole-chain operating point then failed to converge at the slow corner, so the HBT tails were kept. A single device a side doubles the stage 1 offset, which then set the quad's duty cycle, so stage 2 was AC-coupled afterwards (note on the limiter offset and the quad's duty cycle).
