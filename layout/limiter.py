@@ -170,6 +170,11 @@ class Row:
     def centre(self, slot):
         return self.x0 - CELL_LEFT + slot * PITCH
 
+    def span(self):
+        """x of the ends of the buses that serve the row's devices."""
+        devices = [slot for slot, kind in enumerate(self.slots) if kind in "AB"]
+        return self.centre(devices[0]) - STUB_WIDTH, self.centre(devices[-1]) + STUB_WIDTH
+
     def gap(self, slot):
         """x of the gap to the right of a slot."""
         return self.centre(slot) + PITCH / 2
@@ -235,8 +240,7 @@ def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets)
     # pair: collectors up, bases down, emitters on the strap
     devices = [slot for slot, kind in enumerate(pair_order) if kind in "AB"]
     first, last = devices[0], devices[-1]
-    left_edge = pair.centre(first) - STUB_WIDTH
-    right_edge = pair.centre(last) + STUB_WIDTH
+    left_edge, right_edge = pair.span()
     for level in (1, 2):
         pair.draw_bus(level, left_edge, right_edge)
     for level in (-1, -2):
@@ -360,8 +364,8 @@ def draw(layout):
     for net_x, upper, lower in ((gap_n, 1, -2), (gap_p, 2, -1)):
         up_low, up_high = pair_1.bus(upper)
         down_low, down_high = pair_2.bus(lower)
-        box(cell, "Metal2", pair_1.centre(8), up_low, net_x + 0.3, up_high)
-        box(cell, "Metal2", net_x - 0.3, down_low, pair_2.centre(1), down_high)
+        box(cell, "Metal2", pair_1.span()[1], up_low, net_x + 0.3, up_high)
+        box(cell, "Metal2", net_x - 0.3, down_low, pair_2.span()[0], down_high)
         vwire(cell, "Metal3", net_x, down_low, up_high, RISER_WIDTH)
         via(cell, "Metal2", "Metal3", net_x - 0.3, up_low, net_x + 0.3, up_high)
         via(cell, "Metal2", "Metal3", net_x - 0.3, down_low, net_x + 0.3, down_high)
@@ -369,7 +373,7 @@ def draw(layout):
     # ---- outputs: stage 2 collectors to the right edge
     for level, name in ((1, "out_n"), (2, "out_p")):
         low, high = pair_2.bus(level)
-        box(cell, "Metal2", pair_2.centre(8), low, right, high)
+        box(cell, "Metal2", pair_2.span()[1], low, right, high)
         pin(cell, name, "Metal2", right - 0.8, low, right, high)
 
     # ---- input coupling
@@ -382,12 +386,12 @@ def draw(layout):
 
     # base n: pair 1 bus 2 into the lower plate
     low, high = pair_1.bus(-2)
-    box(cell, "Metal2", cin_n_bottom.right - 3.0, low, pair_1.centre(1), high)
+    box(cell, "Metal2", cin_n_bottom.right - 3.0, low, pair_1.span()[0], high)
     via(cell, "Metal2", "Metal5", cin_n_bottom.right - 3.0, low, cin_n_bottom.right - 1.0, high)
 
     # base p: pair 1 bus 1 up the riser into the upper plate
     low, high = pair_1.bus(-1)
-    box(cell, "Metal2", BASE_P_RISER - 0.3, low, pair_1.centre(1), high)
+    box(cell, "Metal2", BASE_P_RISER - 0.3, low, pair_1.span()[0], high)
     tab = cin_p_bottom.bottom + 0.8
     vwire(cell, "Metal3", BASE_P_RISER, low, tab + 1.0, RISER_WIDTH)
     via(cell, "Metal2", "Metal3", BASE_P_RISER - 0.3, low, BASE_P_RISER + 0.3, high)
