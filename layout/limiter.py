@@ -9,16 +9,19 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from metal import box, label, pin, via, vwire  # noqa: E402
+from metal import box, label, layer, pin, via, vwire  # noqa: E402
 
 # ---- device sizes -------------------------------------------------------------
 
 # the schematic's values, in um
 CIN_SIDE     = 25.77
+CC_SIDE      = 25.77
 CBIAS_SIDE   = 36.46
-RBIAS_HI     = (0.5, 13.35)
+RBIAS_HI     = (0.5, 10.31)
+RBIAS_MD     = (0.5, 2.62)
 RBIAS_LO     = (0.5, 39.61)
 RBASE        = (0.5, 38.64)
+RBASE_2      = (0.5, 38.64)
 RREF         = (1.0, 3.62)
 RTAIL_1      = (10.0, 2.92)
 RTAIL_2      = (15.0, 2.92)
@@ -47,10 +50,20 @@ BASE_P_RISER = 29.00
 RES_X        = 31.00
 CBIAS_X      = 33.40
 CBIAS_Y      = 20.30
+CBIAS2_X     = 71.70       # top plates 1.76 um apart (TM1.b)
 GND_RISER    = 71.90
 STAGE_1_X    = 75.00
 STAGE_GAP    = 5.50
 RIGHT_MARGIN = 4.00
+
+# interstage band above the top rail
+BAND_Y       = 40.60       # lowest edge of its bottom plates
+CC_AXIS      = 141.00      # between the coupling capacitors, over the stage gap
+CC_GAP       = 2.00        # between their bottom plates
+FEED_Y       = 68.60
+FEED_STEP    = 2.50
+BIAS2_Y      = 73.00       # TopMetal1 bias2 bus
+BIAS2_RISER  = 34.42
 
 # pair rows: stage 1 has one device a side between dummies, stage 2 four a
 # side in common centroid; both rows share one centre
@@ -120,11 +133,16 @@ def resistor(cell, size, x, y, horizontal=False):
 
 
 def capacitor(cell, side, x, y):
-    """cap_cmim with its MIM at (x, y); returns the bottom and top plates."""
-    device = pcell(cell.layout(), "cmim", {"w": um(side), "l": um(side)})
+    """cap_cmim with its MIM at (x, y); returns the bottom and top plates.
+
+    The PCell's TopMetal1 follows its Vmim grid, so it is read back rather
+    than assumed: 0.285 um inside a 25.77 um MIM, 0.04 um outside a 36.46 um one.
+    """
+    layout = cell.layout()
+    device = pcell(layout, "cmim", {"w": um(side), "l": um(side)})
     place(cell, device, x, y)
-    bottom = pya.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
-    top = pya.DBox(x + 0.285, y + 0.285, x + side - 0.285, y + side - 0.285)
+    bottom = device.dbbox_per_layer(layer(layout, "Metal5")).moved(x, y)
+    top = device.dbbox_per_layer(layer(layout, "TopMetal1")).moved(x, y)
     return bottom, top
 
 
@@ -320,6 +338,64 @@ def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets)
     return pair, tails
 
 
+# ---- interstage coupling ------------------------------------------------------
+
+def interstage(cell, pair_1, pair_2):
+    """Coupling capacitors and stage 2 base feeds over the stage gap.
+
+    Returns the bottom plate of the bias2 decoupling capacitor and the x of
+    the feeds' bias2 spine.
+    """
+    axis = CC_AXIS
+    plate = CC_SIDE + 1.2
+    cc_n_bottom, cc_n_top = capacitor(cell, CC_SIDE, axis - CC_GAP / 2 - plate + 0.6, BAND_Y + 0.6)
+    cc_p_bottom, cc_p_top = capacitor(cell, CC_SIDE, axis + CC_GAP / 2 + 0.6, BAND_Y + 0.6)
+    cbias2_bottom, _ = capacitor(cell, CBIAS_SIDE, CBIAS2_X, BAND_Y + 0.6)
+
+    # stage 1 collectors: up beside the axis, then out to the top plates.
+    # s1_n leaves the lower bus 1.3 um nearer stage 1, which evens the lengths.
+    stack_low, stack_high = BAND_Y - 1.94, BAND_Y - 0.30
+    jog = (stack_low + stack_high) / 2
+    for sign, level, top in ((-1, 1, cc_n_top), (1, 2, cc_p_top)):
+        low, high = pair_1.bus(level)
+        riser = axis + sign * 0.65
+        stack = axis + sign * 3.0
+        box(cell, "Metal2", pair_1.span()[1], low, riser + 0.3, high)
+        via(cell, "Metal2", "Metal3", riser - 0.3, low, riser + 0.3, high)
+        vwire(cell, "Metal3", riser, low, jog + 0.3, RISER_WIDTH)
+        box(cell, "Metal3", riser, jog - 0.3, stack, jog + 0.3)
+        via(cell, "Metal3", "TopMetal1", stack - 0.82, stack_low, stack + 0.82, stack_high)
+        box(cell, "TopMetal1", stack - 0.82, stack_low, stack + 0.82, top.bottom + 1.0)
+
+    # bottom plates down to the stage 2 base buses
+    for sign, level, bottom, name in ((-1, -2, cc_n_bottom, "base2_n"), (1, -1, cc_p_bottom, "base2_p")):
+        x = axis + sign * 1.3
+        low, high = pair_2.bus(level)
+        box(cell, "Metal5", x - 0.3, BAND_Y - 0.8, x + 0.3, bottom.bottom + 0.3)
+        via(cell, "Metal4", "Metal5", x - 0.3, BAND_Y - 0.8, x + 0.3, BAND_Y - 0.2)
+        vwire(cell, "Metal4", x, low, BAND_Y - 0.2, RISER_WIDTH)
+        via(cell, "Metal2", "Metal4", x - 0.3, low, x + 0.3, high)
+        box(cell, "Metal2", x - 0.3, low, pair_2.span()[0], high)
+        label(cell, name, "Metal2", x + 5.0, (low + high) / 2)
+
+    # base feeds side by side, both base ends over the p plate; the n end
+    # crosses to its own plate on Metal1
+    feed_x = axis + 2.0
+    for row, bottom in ((0, cc_p_bottom), (1, cc_n_bottom)):
+        y = FEED_Y + row * FEED_STEP
+        low, high = resistor(cell, RBASE_2, feed_x, y, horizontal=True)
+        drop = low.left - 0.3 if row == 0 else axis - 2.3
+        box(cell, "Metal1", drop, low.bottom, low.right, low.top)
+        via(cell, "Metal1", "Metal5", drop, low.bottom - 0.07, drop + 0.6, low.top + 0.07)
+        box(cell, "Metal5", drop, bottom.top - 0.5, drop + 0.6, low.top + 0.07)
+
+    # bias2 spine at the far ends
+    spine_right = high.right + 0.27
+    box(cell, "Metal1", high.left, FEED_Y, spine_right, BIAS2_Y + 1.64)
+    via(cell, "Metal1", "TopMetal1", spine_right - 1.64, BIAS2_Y, spine_right, BIAS2_Y + 1.64)
+    return cbias2_bottom, spine_right
+
+
 # ---- limiter ------------------------------------------------------------------
 
 def draw(layout):
@@ -358,17 +434,8 @@ def draw(layout):
     vwire(cell, "Metal3", ib_x, 0.0, ib_high, RISER_WIDTH)
     pin(cell, "ib", "Metal3", ib_x - 0.3, 0.0, ib_x + 0.3, 0.6)
 
-    # ---- stage 1 collectors to stage 2 bases
-    gap_n = pair_1.centre(9) + 3.35 + 1.6
-    gap_p = gap_n + 1.6
-    for net_x, upper, lower in ((gap_n, 1, -2), (gap_p, 2, -1)):
-        up_low, up_high = pair_1.bus(upper)
-        down_low, down_high = pair_2.bus(lower)
-        box(cell, "Metal2", pair_1.span()[1], up_low, net_x + 0.3, up_high)
-        box(cell, "Metal2", net_x - 0.3, down_low, pair_2.span()[0], down_high)
-        vwire(cell, "Metal3", net_x, down_low, up_high, RISER_WIDTH)
-        via(cell, "Metal2", "Metal3", net_x - 0.3, up_low, net_x + 0.3, up_high)
-        via(cell, "Metal2", "Metal3", net_x - 0.3, down_low, net_x + 0.3, down_high)
+    # ---- interstage coupling and stage 2 base feeds
+    cbias2_bottom, bias2_right = interstage(cell, pair_1, pair_2)
 
     # ---- outputs: stage 2 collectors to the right edge
     for level, name in ((1, "out_n"), (2, "out_p")):
@@ -399,11 +466,17 @@ def draw(layout):
     via(cell, "Metal3", "Metal5", BASE_P_RISER - 0.3, tab, BASE_P_RISER + 0.3, tab + 1.0)
 
     # ---- bias divider and base feeds, laid along x
-    rows = {"rbias_lo": 4.0, "rbase_n": 6.5, "rbase_p": 9.0, "rbias_hi": 11.5}
-    sizes = {"rbias_lo": RBIAS_LO, "rbase_n": RBASE, "rbase_p": RBASE, "rbias_hi": RBIAS_HI}
+    rows = {"rbias_lo": 4.0, "rbase_n": 6.5, "rbase_p": 9.0, "rbias_md": 11.5}
+    sizes = {"rbias_lo": RBIAS_LO, "rbase_n": RBASE, "rbase_p": RBASE, "rbias_md": RBIAS_MD}
     ends = {name: resistor(cell, sizes[name], RES_X, y, horizontal=True) for name, y in rows.items()}
     spine_left = RES_X - 0.70
-    box(cell, "Metal1", spine_left, rows["rbias_lo"], RES_X - 0.13, rows["rbias_hi"] + 0.5)
+    box(cell, "Metal1", spine_left, rows["rbias_lo"], RES_X - 0.13, rows["rbias_md"] + 0.5)
+
+    # the upper divider resistor follows the middle one in its row
+    hi_x = RES_X + RBIAS_MD[1] + 1.6
+    hi_low, hi_high = resistor(cell, RBIAS_HI, hi_x, rows["rbias_md"], horizontal=True)
+    md_high = ends["rbias_md"][1]
+    box(cell, "Metal1", md_high.left, md_high.bottom, hi_low.right, md_high.top)
 
     # right ends: ground, bases, and VR
     end = ends["rbias_lo"][1]
@@ -420,15 +493,24 @@ def draw(layout):
     low, high = pair_1.bus(-2)
     box(cell, "Metal3", riser, end.bottom, riser + 0.6, high)
     via(cell, "Metal2", "Metal3", riser, low, riser + 0.6, high)
-    end = ends["rbias_hi"][1]
+    end = hi_high
     via(cell, "Metal1", "Metal4", end.left, end.bottom - 0.07, end.right, end.top + 0.07)
     box(cell, "Metal4", end.left, RAIL_BOTTOM, end.right, end.top)
+
+    # bias2 up under the bias capacitor to its bus, which runs over the
+    # bias2 capacitor to the stage 2 feeds
+    y = rows["rbias_md"]
+    via(cell, "Metal1", "Metal4", BIAS2_RISER - 0.3, y - 0.05, BIAS2_RISER + 0.3, y + 0.55)
+    vwire(cell, "Metal4", BIAS2_RISER, y - 0.05, BIAS2_Y + 1.64, RISER_WIDTH)
+    via(cell, "Metal4", "TopMetal1", BIAS2_RISER - 0.82, BIAS2_Y, BIAS2_RISER + 0.82, BIAS2_Y + 1.64)
+    box(cell, "TopMetal1", BIAS2_RISER - 0.82, BIAS2_Y, bias2_right, BIAS2_Y + 1.64)
+    label(cell, "bias2", "Metal1", BIAS2_RISER, y + 0.25)
 
     # bias node up to the decoupling capacitor's top plate
     cbias_bottom, cbias_top = capacitor(cell, CBIAS_SIDE, CBIAS_X, CBIAS_Y)
     stack_y = CBIAS_Y + 0.2
-    via(cell, "Metal1", "Metal3", spine_left, rows["rbias_hi"], RES_X - 0.13, rows["rbias_hi"] + 0.5)
-    box(cell, "Metal3", spine_left, rows["rbias_hi"], spine_left + 0.6, stack_y + 1.64)
+    via(cell, "Metal1", "Metal3", spine_left, rows["rbias_md"], RES_X - 0.13, rows["rbias_md"] + 0.5)
+    box(cell, "Metal3", spine_left, rows["rbias_md"], spine_left + 0.6, stack_y + 1.64)
     via(cell, "Metal3", "TopMetal1", spine_left, stack_y, spine_left + 1.64, stack_y + 1.64)
     box(cell, "TopMetal1", spine_left, stack_y, cbias_top.left + 1.0, stack_y + 1.64)
     label(cell, "bias", "Metal1", spine_left + 0.3, rows["rbase_n"] + 0.25)
@@ -439,6 +521,9 @@ def draw(layout):
     via(cell, "Metal3", "Metal5", GND_RISER - 0.3, tab, GND_RISER + 0.3, tab + 1.0)
     box(cell, "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, tab + 1.0)
     via(cell, "Metal2", "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, RAIL_TOP)
+
+    # bias2 capacitor's bottom plate joined to this one
+    box(cell, "Metal5", cbias_bottom.right - 0.5, BAND_Y + 0.5, cbias2_bottom.left + 0.5, BAND_Y + 2.5)
 
     # ---- rails
     # ground along the bottom edge over a substrate tap, VR on Metal4 above it
