@@ -58,8 +58,6 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
 
 .control
 set num_threads=1
-* KLU, which the configuration sets, breaks .noise
-option sparse
 
 * mixer output, baseband side
 noise v(xdut.mix_p, xdut.mix_n) vbbip lin 2 20meg 2.42g

@@ -32,13 +32,16 @@ xrref     ref_e   gnd     gnd    rppd  w=1u   l=3.62u
 
 * ---- stage 1 ----------------------------------------------------------------
 
-* pair at 1 mA a side, one single-emitter instance each. Every npn13G2
-* draws its own 10 % area error, and the capacitance error that comes with
-* it, multiplied by the stage's Miller gain and the filter's source
-* impedance, sets the I/Q phase error. One instance a side gives the least
-* absolute capacitance error.
-xq1a      s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
-xq1b      s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+* pair at 1 mA a side, two single-emitter instances each. Every npn13G2
+* draws its own 10 % area error with the capacitance error that comes with
+* it, and stage 1's input, seen through its Miller gain and the filter's
+* source impedance, sets most of the I/Q phase error, so this pair is kept
+* small. One instance a side left 28 ohm of emitter resistance and a gain of
+* three.
+xq1a_1    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1a_2    s1_n    base_p  s1_e   gnd  npn13G2  Nx=1
+xq1b_1    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
+xq1b_2    s1_p    base_n  s1_e   gnd  npn13G2  Nx=1
 
 * 2 mA tail, four units at 0.5 mA. They run at 2.5 times the current
 * density of the reference, so their resistor drops 24 mV less.
@@ -68,29 +71,56 @@ xrb2_n    bias2   base2_n gnd  rppd  w=0.5u  l=38.64u
 
 * ---- stage 2 ----------------------------------------------------------------
 
-* pair at 1.5 mA a side, four instances a side
-xq2a_1    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
-xq2a_2    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
-xq2a_3    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
-xq2a_4    out_n   base2_p s2_e   gnd  npn13G2  Nx=1
-xq2b_1    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
-xq2b_2    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
-xq2b_3    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
-xq2b_4    out_p   base2_n s2_e   gnd  npn13G2  Nx=1
+* pair at 1 mA a side, four instances a side. A third stage is needed
+* because the drawn filter delivers only 20 mV at 5 GHz and the slow corner,
+* and two stages then left 0.7 dB of I/Q amplitude difference.
+xq2a_1    s2_n    base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_2    s2_n    base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_3    s2_n    base2_p s2_e   gnd  npn13G2  Nx=1
+xq2a_4    s2_n    base2_p s2_e   gnd  npn13G2  Nx=1
+xq2b_1    s2_p    base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_2    s2_p    base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_3    s2_p    base2_n s2_e   gnd  npn13G2  Nx=1
+xq2b_4    s2_p    base2_n s2_e   gnd  npn13G2  Nx=1
 
-* 3 mA tail, six units at 0.5 mA
+* 2 mA tail, four units at 0.5 mA
 xqt2_1    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
 xqt2_2    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
 xqt2_3    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
 xqt2_4    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
-xqt2_5    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
-xqt2_6    s2_e    ib      t2_e   gnd  npn13G2  Nx=1
-xrt2      t2_e    gnd     gnd    rppd  w=15u  l=2.92u
+xrt2      t2_e    gnd     gnd    rppd  w=10u  l=2.92u
+
+* collectors at 2.20 V, as in stage 1
+xrcm2     vr      s2_cm   gnd  rppd  w=4u  l=2.56u
+xrl2_p    s2_cm   s2_p    gnd  rppd  w=3u  l=2.06u
+xrl2_n    s2_cm   s2_n    gnd  rppd  w=3u  l=2.06u
+
+* ---- stage 3 ----------------------------------------------------------------
+
+* pair at 1.5 mA a side, four instances a side, DC-coupled: the stage 2
+* offset is a few millivolts against 0.4 V of swing
+xq3a_1    out_n   s2_p    s3_e   gnd  npn13G2  Nx=1
+xq3a_2    out_n   s2_p    s3_e   gnd  npn13G2  Nx=1
+xq3a_3    out_n   s2_p    s3_e   gnd  npn13G2  Nx=1
+xq3a_4    out_n   s2_p    s3_e   gnd  npn13G2  Nx=1
+xq3b_1    out_p   s2_n    s3_e   gnd  npn13G2  Nx=1
+xq3b_2    out_p   s2_n    s3_e   gnd  npn13G2  Nx=1
+xq3b_3    out_p   s2_n    s3_e   gnd  npn13G2  Nx=1
+xq3b_4    out_p   s2_n    s3_e   gnd  npn13G2  Nx=1
+
+* 3 mA tail, six units at 0.5 mA
+xqt3_1    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xqt3_2    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xqt3_3    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xqt3_4    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xqt3_5    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xqt3_6    s3_e    ib      t3_e   gnd  npn13G2  Nx=1
+xrt3      t3_e    gnd     gnd    rppd  w=15u  l=2.92u
 
 * quad bases at 2.45 V
-xrcm2     vr      s2_cm   gnd  rppd  w=8u  l=1.28u
+xrcm3     vr      s3_cm   gnd  rppd  w=8u  l=1.28u
 * 0.3 V swing
-xrl2_p    s2_cm   out_p   gnd  rppd  w=4u  l=1.28u
-xrl2_n    s2_cm   out_n   gnd  rppd  w=4u  l=1.28u
+xrl3_p    s3_cm   out_p   gnd  rppd  w=4u  l=1.28u
+xrl3_n    s3_cm   out_n   gnd  rppd  w=4u  l=1.28u
 
 .ends limiter
