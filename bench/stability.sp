@@ -1,6 +1,6 @@
-haute-quad stability: rail loop gain by double injection, real load
+haute-quad stability: every feedback loop by double injection, real load
 * ----------------------------------------------------------------------------
-* stability.sp    Rail loop margins with the consumer blocks
+* stability.sp    Loop margins of the rail, vcm and PTAT loops
 * ----------------------------------------------------------------------------
 
 .include circuit/bias.sp
@@ -37,15 +37,21 @@ rbbqn     bb_src    bbqn      50
 crf       rfout     rfload    100p
 rload     rfload    0         50
 
-* ---- bias and rail, loop opened at the divider tap --------------------------
+* ---- bias and rail, each loop opened --------------------------------------
 
-xbias     vcc 0 iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal bias
+xbias     vcc 0 iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
++         pgate_drive pgate vcm_tap vcm_base bias_loop
 xloop     vcc 0 vref ib_rail vr fb_out fb_in rail_loop
 
-* Series voltage and shunt current injection at the amplifier input. Both
-* sources are zero at DC, so the operating point is the closed loop's.
-vprobe    fb_in     fb_out    dc 0 ac 0
-iprobe    0         fb_in     dc 0 ac 0
+* Series voltage and shunt current injection, one pair per loop. Every source
+* is zero at DC and in the runs of the other loops, so the operating point and
+* the other loops are closed.
+vp_rail   fb_in     fb_out    dc 0 ac 0
+ip_rail   0         fb_in     dc 0 ac 0
+vp_vcm    vcm_base  vcm_tap   dc 0 ac 0
+ip_vcm    0         vcm_base  dc 0 ac 0
+vp_ptat   pgate     pgate_drive dc 0 ac 0
+ip_ptat   0         pgate     dc 0 ac 0
 
 * ---- consumer blocks, wired as in the top level -----------------------------
 
@@ -63,70 +69,42 @@ xw_lo_qn  lo_qn     0         cparasitic c=15f
 xw_mix_p  mix_p     0         cparasitic c=15f
 xw_mix_n  mix_n     0         cparasitic c=15f
 
+* ---- second bias and rail with nothing on VR --------------------------------
+
+iiref_idle 0        iref_idle dc 100u
+xbias_idle vcc 0 iref_idle vref_idle vcm_idle ib_rail_idle ib_buf_idle
++         ib_limi_idle ib_limq_idle ib_bal_idle bias
+xloop_idle vcc 0 vref_idle ib_rail_idle vr_idle fb_idle_out fb_idle_in rail_loop
+
+vp_idle   fb_idle_in fb_idle_out dc 0 ac 0
+ip_idle   0         fb_idle_in dc 0 ac 0
+
 .control
 set num_threads=1
+set appendwrite
 
 op
 let supply = -1000*i(vvcc)
-echo "operating point: VR $&v(vr) V, supply $&supply mA"
+echo "operating point: VR $&v(vr) V, idle VR $&v(vr_idle) V, supply $&supply mA"
 
-* voltage injection
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 10 10g
-let tv = -v(fb_out)/v(fb_in)
+save v(fb_out) v(fb_in) v(fb_idle_out) v(fb_idle_in) v(vcm_tap) v(vcm_base)
++ v(pgate_drive) v(pgate) i(vp_rail) i(vp_idle) i(vp_vcm) i(vp_ptat)
 
-* current injection
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10 10g
-let ia = i(vprobe)
-let ti = ia/(1 - ia)
-
-* loop gain from both injections
-let tv2 = ac1.tv
-let loop = (tv2*ti - 1)/(tv2 + ti + 2)
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-let phase = phase - 360*floor((phase[0] + 180)/360)
-let freq = real(frequency)
-let n = length(mag)
-
-* Phase margin at the first fall through 0 dB. A loop that never reaches
-* 0 dB does not regulate, so both margins are printed as zero.
-let pm = 0
-let gm = 0
-let k = 1
-let fu = -1
-while k < n
-  if (mag[k-1] >= 0) and (mag[k] < 0)
-    let a = mag[k-1]/(mag[k-1] - mag[k])
-    let fu = freq[k-1] + a*(freq[k] - freq[k-1])
-    let pm = 180 + phase[k-1] + a*(phase[k] - phase[k-1])
-    break
-  end
-  let k = k + 1
+* Each loop gets a voltage and then a current injection. The post script pairs
+* the plots in this order.
+foreach loop rail idle vcm ptat
+  alter vp_$loop acmag=1
+  ac dec 40 10 10g
+  alter vp_$loop acmag=0
+  write stability.raw
+  alter ip_$loop acmag=1
+  ac dec 40 10 10g
+  alter ip_$loop acmag=0
+  write stability.raw
 end
 
-* Gain margin at the first fall through -180 degrees above fu. If the phase
-* stays above -180 degrees to 10 GHz, the attenuation there is printed.
-if fu > 0
-  let gm = -mag[n-1]
-  let k = 1
-  while k < n
-    if (freq[k] > fu) and (phase[k-1] > -180) and (phase[k] <= -180)
-      let a = (phase[k-1] + 180)/(phase[k-1] - phase[k])
-      let gm = -(mag[k-1] + a*(mag[k] - mag[k-1]))
-      break
-    end
-    let k = k + 1
-  end
-end
-
-let mag_low = mag[0]
-echo "loop gain $&mag_low dB at 10 Hz, unity at $&fu Hz"
-echo "pm_deg = $&pm"
-echo "gm_db = $&gm"
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end

@@ -2,7 +2,12 @@
 * bias.sp    PTAT and constant bias currents, references
 * ----------------------------------------------------------------------------
 
-.subckt bias vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
+* Two loops are opened so that the stability bench can insert its probes: the
+* PTAT core between the mirror's drive node and its gate line, and the vcm
+* regulator between its divider tap and the transistor's base. The bias cell
+* ties both pairs.
+.subckt bias_loop vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
++ pgate_drive pgate vcm_tap vcm_base
 
 * ---- PTAT core --------------------------------------------------------------
 
@@ -15,13 +20,13 @@ xmp_left   mid_left   pgate      vcc        vcc        sg13_hv_pmos  w=10u    l=
 xmp_right  mid_right  pgate      vcc        vcc        sg13_hv_pmos  w=10u    l=2u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 * cascodes, 10/1 unit
 xmc_left   base       pcasc      mid_left   vcc        sg13_hv_pmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
-xmc_right  pgate      pcasc      mid_right  vcc        sg13_hv_pmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+xmc_right  pgate_drive pcasc     mid_right  vcc        sg13_hv_pmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 
 * Q1 is diode-connected, so its collector stays at one Vbe without a cascode.
 xq1        base       base       ptat_lo    gnd        npn13G2       Nx=1
 
 * collector held at the base level
-xmn_right  pgate      ncasc      coll8      gnd        sg13_hv_nmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+xmn_right  pgate_drive ncasc     coll8      gnd        sg13_hv_nmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 
 * emitter ratio 8, repeated units
 xq8_1      coll8      base       ptat_hi    gnd        npn13G2       Nx=1
@@ -139,10 +144,10 @@ xmc_vcm    vcm        pcasc      mid_vcm    vcc        sg13_hv_pmos  w=40u    l=
 xmn_vcm    vcm        ncasc      vcm_coll   gnd        sg13_hv_nmos  w=20u    l=1u    ng=2   as=6.8p    ad=3.8p    ps=41.36u  pd=20.76u
 xq_vcm     vcm_coll   vcm_base   gnd        gnd        npn13G2       Nx=2
 * Ra 21 kohm, Rb 47 kohm
-xr_vcm_a   vcm        vcm_base   gnd                   rppd          w=0.5u  l=40u
-xr_vcm_b   vcm_base   gnd        gnd                   rppd          w=0.5u  l=90u
+xr_vcm_a   vcm        vcm_tap    gnd                   rppd          w=0.5u  l=40u
+xr_vcm_b   vcm_tap    gnd        gnd                   rppd          w=0.5u  l=90u
 * 20 uA PTAT sink
-xmn_vcm_s  vcm_base   ptat_sink  gnd        gnd        sg13_hv_nmos  w=10u    l=2u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+xmn_vcm_s  vcm_tap    ptat_sink  gnd        gnd        sg13_hv_nmos  w=10u    l=2u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 xc_vcm     vcm        gnd                              cap_cmim      w=40u  l=40u
 
 * ---- wire loads -------------------------------------------------------------
@@ -155,4 +160,9 @@ xw_limi    ib_limi    gnd                              cparasitic    c=20f
 xw_limq    ib_limq    gnd                              cparasitic    c=20f
 xw_bal     ib_bal     gnd                              cparasitic    c=20f
 
+.ends bias_loop
+
+.subckt bias vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
+xloops     vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
++ pgate pgate vcm_base vcm_base bias_loop
 .ends bias
