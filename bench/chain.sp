@@ -46,6 +46,9 @@ option method=gear reltol=1e-4
 save v(rfload) vvcc#branch
 tran 1p 43.4n 0 2p
 write chain.raw v(rfload) vvcc#branch
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end

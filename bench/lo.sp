@@ -54,6 +54,9 @@ save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.xlim_q.base_p) v(xdut.xlo_core.xlim_q.base_n)
 tran $&tstep $&tstop $&tstart $&tstep
 write lo.raw
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end

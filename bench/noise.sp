@@ -81,6 +81,9 @@ let floor_dbm_hz = (offset_dbm_hz + carrier_dbm_hz + abs(offset_dbm_hz - carrier
 echo "offset_dbm_hz = $&offset_dbm_hz"
 echo "carrier_dbm_hz = $&carrier_dbm_hz"
 echo "floor_dbm_hz = $&floor_dbm_hz"
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end

@@ -56,6 +56,9 @@ listing e > listing.txt
 shell PYTHONPATH=$ROOT python3 -m measure.vce --save rfload listing.txt scan_tran.sp tran 1p 230n 0 5p
 source scan_tran.sp
 write p1db.raw
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end

@@ -73,6 +73,9 @@ write ramp_late.raw
 alter @iiref[pwl] = [ 0 0 1n 0 11n 100u ]
 source scan_tran.sp
 write ramp_early.raw
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end
