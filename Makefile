@@ -8,7 +8,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test signoff bench clean
+.PHONY: setup sim check test signoff cpu bench clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -26,7 +26,7 @@ bench: setup
 
 # ---- tests and sign-off -------------------------------------------------------
 
-check: setup test signoff
+check: setup test signoff cpu
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -37,6 +37,10 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# CPU time of every run that the sign-off left
+cpu:
+	$(PYTHON) tools/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 clean:
 	rm -rf build
