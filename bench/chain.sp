@@ -7,8 +7,15 @@ haute-quad chain: single-sideband test at 2.4 GHz LO and 60 MHz baseband
 
 * test conditions
 .param flo=2.4g fbb=60meg plo=-6 bbpeak=0.4 band=1
-.param settle=10n periods=2
 .param vlo={sqrt(8*100*1m*10**(plo/10))}
+
+* Under mismatch the limiter inputs and the LO coupling capacitors drift for
+* some 80 ns after the LO starts, and the sidebands with them. The run goes
+* 0.1 ns past the window, because tran gets the stop time rounded to six
+* digits.
+.param settle=90n periods=2 maxstep=4p
+.csparam tstop={settle+periods/fbb+0.1n}
+.csparam tmax={maxstep}
 
 * supply, bias current and band
 vvcc    vcc      0       {vdd}
@@ -44,7 +51,7 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
 set num_threads=1
 option method=gear reltol=1e-4
 save v(rfload) vvcc#branch
-tran 1p 43.4n 0 2p
+tran 1p $&tstop 0 $&tmax
 write chain.raw v(rfload) vvcc#branch
 
 * CPU time for the run table
