@@ -8,7 +8,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test signoff cpu bench clean
+.PHONY: setup sim check test signoff cpu bench crossings clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -41,6 +41,12 @@ signoff:
 # CPU time of every run that the sign-off left
 cpu:
 	$(PYTHON) tools/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
+# ---- records outside CI -------------------------------------------------------
+
+# shortest bench of each block at the crossing corners, logs in build/crossings
+crossings: setup
+	SIGNOFF=$(SIGNOFF) crossings/run
 
 clean:
 	rm -rf build
