@@ -9,11 +9,17 @@ haute-quad p1db: output compression at 2.4 GHz with the baseband stepped in one 
 .param flo=2.4g fbb=60meg plo=-6 band=1
 .param vlo={sqrt(8*100*1m*10**(plo/10))}
 
-* amplitude steps, peak differential per pair; each dwells settle plus two periods
-.param steps=6 settle=5n periods=2
+* amplitude steps, peak differential per pair, one baseband period each. The
+* first window opens after lead plus settle. After each later step the balun's
+* coupling and gate bias and the devices' self-heating move the output for some
+* 30 ns, so every step settles 25 ns. The run goes 0.1 ns past the last window,
+* because tran gets the stop time rounded to six digits.
+.param steps=5 lead=5n settle=25n periods=1 maxstep=8p
 .param dwell={settle+periods/fbb}
-.param amp1=0.1 amp2=0.2 amp3=0.4 amp4=0.6 amp5=0.8 amp6=1.0
+.param amp1=0.1 amp2=0.4 amp3=0.6 amp4=0.8 amp5=1.0
 .param edge=0.5n
+.csparam tstop={lead+steps*dwell+0.1n}
+.csparam tmax={maxstep}
 
 * supply, bias current and band
 vvcc    vcc      0       {vdd}
@@ -30,9 +36,9 @@ clop    lop_ac   lop     1n
 clon    lon_ac   lon     1n
 
 * baseband envelope and carriers, I = cos and Q = sin, from 100 ohm per pair
-venv    envelope 0 pwl(0 {amp1} {1*dwell} {amp1} {1*dwell+edge} {amp2}
-+ {2*dwell} {amp2} {2*dwell+edge} {amp3} {3*dwell} {amp3} {3*dwell+edge} {amp4}
-+ {4*dwell} {amp4} {4*dwell+edge} {amp5} {5*dwell} {amp5} {5*dwell+edge} {amp6})
+venv    envelope 0 pwl(0 {amp1} {lead+1*dwell} {amp1} {lead+1*dwell+edge} {amp2}
++ {lead+2*dwell} {amp2} {lead+2*dwell+edge} {amp3} {lead+3*dwell} {amp3} {lead+3*dwell+edge} {amp4}
++ {lead+4*dwell} {amp4} {lead+4*dwell+edge} {amp5})
 renv    envelope 0 1meg
 bbbip   bbip_src 0 v = 1.5 + v(envelope)/2*cos(2*pi*fbb*time)
 bbbin   bbin_src 0 v = 1.5 - v(envelope)/2*cos(2*pi*fbb*time)
@@ -53,7 +59,7 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
 set num_threads=1
 option method=gear reltol=1e-4
 listing e > listing.txt
-shell PYTHONPATH=$ROOT python3 -m measure.vce --save rfload listing.txt scan_tran.sp tran 1p 230n 0 5p
+shell PYTHONPATH=$ROOT python3 -m measure.vce --save rfload listing.txt scan_tran.sp tran 1p $&tstop 0 $&tmax
 source scan_tran.sp
 write p1db.raw
 

@@ -21,7 +21,8 @@ from measure.vce import devices, scan
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        f_lo, f_bb, steps, settle, periods = numbers(run / "run.sp", "flo", "fbb", "steps", "settle", "periods")
+        f_lo, f_bb, steps, lead, settle, periods = numbers(run / "run.sp", "flo", "fbb", "steps", "lead",
+                                                           "settle", "periods")
         dwell = settle + periods / f_bb
         amplitudes = numbers(run / "run.sp", *[f"amp{index + 1}" for index in range(int(steps))])
         hbts = devices((run / "listing.txt").read_text())
@@ -29,13 +30,13 @@ def main():
 
         outputs = []
         for index in range(int(steps)):
-            start = index * dwell + settle
+            start = lead + index * dwell + settle
             result = sidebands(plot["time"], plot["rfload"], f_lo, f_bb, start, periods=int(periods))
             outputs.append(result.wanted_dbm)
             print(f"# step {index + 1}: {amplitudes[index]:.3f} V peak, wanted {result.wanted_dbm:.3f} dBm")
         level, index = compression(20 * np.log10(amplitudes), outputs)
         last = int(steps) - 1 if index is None else index
-        worst = scan(hbts, plot, start=0.0, stop=(last + 1) * dwell)
+        worst = scan(hbts, plot, start=0.0, stop=lead + (last + 1) * dwell)
     except (OSError, KeyError, RawError, MeasureError) as error:
         print(f"p1db_post: {error}", file=sys.stderr)
         return 1
