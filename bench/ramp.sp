@@ -59,7 +59,7 @@ option method=gear reltol=1e-4
 * scan scripts for every npn13G2 of the expanded netlist
 listing e > listing.txt
 shell PYTHONPATH=$ROOT python3 -m measure.vce listing.txt scan_op.sp op
-shell PYTHONPATH=$ROOT python3 -m measure.vce --save xdut.xbias.ptat_hi --save xdut.xbias.ptat_lo --save xdut.vr --save lop listing.txt scan_tran.sp tran 1n 35.008u 0 $&tmax
+shell PYTHONPATH=$ROOT python3 -m measure.vce --save xdut.xbias.xloops.ptat_hi --save xdut.xbias.xloops.ptat_lo --save xdut.vr --save lop listing.txt scan_tran.sp tran 1n 35.008u 0 $&tmax
 
 * supply up, iref missing, at the DC operating point
 alter @iiref[dc] = 0

@@ -39,7 +39,7 @@ def main():
             if time[-1] < tsignal + window * (1 - 1e-6):
                 raise MeasureError(f"{name} ends before the signal window")
             worst = scan(hbts, plot)
-            delta_vbe = plot["xdut.xbias.ptat_hi"] - plot["xdut.xbias.ptat_lo"]
+            delta_vbe = plot["xdut.xbias.xloops.ptat_hi"] - plot["xdut.xbias.xloops.ptat_lo"]
             ratio = ptat_ratio(time, delta_vbe, tsignal, celsius, PTAT_EMITTER_RATIO)
             rail = np.interp(tsignal, time, plot["xdut.vr"])
             lines += [f"# {label}: {worst.volts:.3f} V on {worst.device} at {worst.time:.4g} s, "
