@@ -8,7 +8,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test signoff cpu bench mismatch-record crossings clean
+.PHONY: setup sim check test signoff cpu bench mismatch-record crossings drive-edge clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -52,6 +52,13 @@ cpu:
 # shortest bench of each block at the crossing corners, logs in build/crossings
 crossings: setup
 	SIGNOFF=$(SIGNOFF) crossings/run
+
+# baseband drive at the low common-mode edge of its range, every peak up to
+# the largest, at every corner
+drive-edge: setup
+	$(SIGNOFF) sim crossings/haute_quad.toml drive --out build/drive_edge \
+	  --corner typical,slow,fast,slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives \
+	  --at bbcm=1.5 --at bbpeak=0.2,0.4,0.6,0.8,0.9,1.0
 
 clean:
 	rm -rf build

@@ -83,7 +83,7 @@ Table 3 lists the pins in the port order of the subcircuit haute_quad.
 | vcc | supply | 3.0 to 3.6 V |
 | gnd | supply | ground and substrate |
 | lop, lon | input | LO from a 100 ohm differential source, -6 to 0 dBm, AC-coupled outside the macro through at most 1 nF a side; 100 ohm on-chip termination with its centre tap at 2.70 V |
-| bbip, bbin, bbqp, bbqn | input | baseband, 400 mV peak differential per pair from 100 ohm sources, DC-coupled at 1.5 V, each input also held at 1.5 V inside through 5 kohm |
+| bbip, bbin, bbqp, bbqn | input | baseband, 400 mV peak differential per pair from 100 ohm sources, DC-coupled at 1.5 V, each input also held at 1.5 V inside through 5 kohm. Every npn13G2 stays below 1.5 V collector to emitter for common modes of 1.5 to 1.7 V with peaks up to 1.0 V differential per pair |
 | iref | input | 100 uA into the pin, which sits near 0.9 V |
 | band | input | 0 V selects the low band (0.3 to 1.5 GHz), VCC the high band (1.5 to 5 GHz) |
 | rfout | output | single-ended into 50 ohm, AC-coupled outside the macro |
@@ -108,11 +108,15 @@ Two commands do the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the chain bench at the typical corner and prints its figures |
-| `make check` | runs the Python tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make check` | runs the Python tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
-designing. CI runs .ci/run, which installs any missing system package and calls
-`make check`.
+designing. CI runs .ci/run, which installs any missing system package, calls
+`make check` and prints its wall and CPU time. Three records are kept outside
+CI: `make crossings` runs the shortest bench of each block at the crossing
+corners, `make drive-edge` runs the low common-mode edge of the baseband drive
+range at every corner, and `make mismatch-record` runs 30 samples of the chain.
+doc/benches.rst gives their results.
 
 Table 4 describes the repository.
 
@@ -121,8 +125,10 @@ Table 4 describes the repository.
 | circuit/ | one hand-written SPICE subcircuit per block, and the top level |
 | bench/ | ngspice testbenches and their Python post scripts |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
-| tests/ | unit tests of measure/, with their inputs in tests/cases/ |
+| tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and the script that runs them |
+| tools/ | set-up, the CPU time of a run and the table of them, the mismatch record |
 | doc/ | design review, benches and notes on design failures |
 
 ## 5. Status
