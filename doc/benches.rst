@@ -9,7 +9,9 @@ Every bench is a plain ngspice deck in bench/ that instantiates the top level
 (``xdut``) or, for the stability bench, the blocks wired as in the top level.
 The supply comes from ``{vdd}``, and signoff supplies the corner's models,
 temperature and parameters. Each run uses one thread and Gear integration with
-reltol of 1e-4 in the transient benches.
+reltol of 1e-4 in the transient benches. Every deck ends by printing the CPU
+time of its ngspice process (``ngspice cpu time N s``, through
+tools/run_cpu.py), and ``make check`` closes with a table of these times.
 
 The stimuli are the same in every bench unless its section says otherwise.
 
@@ -26,14 +28,14 @@ The stimuli are the same in every bench unless its section says otherwise.
 2. Benches
 ==========
 
-Table 1 lists the benches, their figures and their CPU time. The CPU time is
-the user time of one ngspice run on this machine (2026-12-21), rerun alone from
-the run folder that ``signoff sim`` left, against the allowance of the
-architecture's simulation budget. The post scripts add well under a second.
+Table 1 lists the benches, their figures and their CPU time. The settles and
+largest time steps come from the runs of sections 4 and 5. The CPU time is
+that of one run in the check of section 8, against the allowance of the
+architecture's simulation budget.
 
 .. list-table:: Table 1. Benches
    :header-rows: 1
-   :widths: 10 26 34 12 10
+   :widths: 10 24 36 12 10
 
    * - Bench
      - Figures
@@ -43,49 +45,56 @@ architecture's simulation budget. The post scripts add well under a second.
    * - chain
      - wanted_dbm, ssb_dbc, lo_ft_dbc, icc_ma
      - 2.4 GHz LO at -6 dBm, 60 MHz baseband at 400 mV peak differential,
-       coherent. 10 ns to settle, then two baseband periods (33.3 ns) with a
-       2 ps largest step. Supply current averaged over the same window.
-     - 52 s (typical)
+       coherent. 90 ns to settle, then two baseband periods (33.3 ns) with a
+       4 ps largest step. Supply current averaged over the same window.
+     - 142 s (typical)
      - 3 min
    * - lo
      - phase_err_deg, amp_imb_db, lim_in_dc_min_v, lo_swing_v
      - Baseband at its common mode, LO at ``flo``, ``plo`` and ``band``.
-       Three LO periods (at least 3 ns) to settle, then four whole periods at
-       100 points a period.
-     - 4.5 s (0.3 GHz), 6.5 s (5 GHz), fast corner
+       24 LO periods to settle in the low band, three in the high band (at
+       least 3 ns in both), then four whole periods at 100 points a period.
+     - 5 s (1.5 GHz, high band) to 18 s (1.5 GHz, low band), typical
      - 0.5 min
    * - p1db
      - op1db_dbm, vce_max_v
-     - 2.4 GHz LO at -6 dBm, baseband stepped through 0.1, 0.2, 0.4, 0.6, 0.8
-       and 1.0 V peak differential in one run, each step 5 ns of settling and
-       two baseband periods, 5 ps largest step.
-     - 110 s (typical)
+     - 2.4 GHz LO at -6 dBm, baseband stepped through 0.1, 0.4, 0.6, 0.8 and
+       1.0 V peak differential in one run, each step 25 ns of settling and
+       one baseband period, the first 5 ns more. 8 ps largest step.
+     - 191 s (typical)
      - 9 min
    * - ramp
      - vce_max_v (three values), ptat_ratio (two values)
      - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, LO and baseband
        sources present. Signals start at 35 us: LO at 2.4 GHz and 0 dBm,
-       baseband held at its peak, for 8 ns.
-     - 60 s (typical, 10 us ramp)
+       baseband held at its peak, for 8 ns. 2 ns largest step.
+     - 128 s (typical, 10 us ramp)
      - 1 min
    * - stability
      - pm_deg, gm_db
-     - Rail loop opened between the divider tap and the amplifier input,
-       series voltage and shunt current injection (Tian's method), AC from
-       10 Hz to 10 GHz. The rail is loaded by the real blocks.
-     - 3.8 s (typical)
+     - Four loops opened by Tian's method, AC from 10 Hz to 10 GHz: the rail
+       loaded by the real blocks and with no load, the vcm regulator and the
+       PTAT core. The least margins of all are printed.
+     - 19 s (typical)
      - 0.3 min
    * - noise
      - floor_dbm_hz
      - .noise with both quads held, an estimate as described in section 3.6.
-     - 6.0 s (fast)
+     - 3 s (typical)
      - 0.3 min
+   * - drive
+     - vce_max_v
+     - Run outside CI. 2.4 GHz LO at -6 dBm, the I pair held at the crest of
+       ``bbpeak`` around ``bbcm`` and the Q pair at ``bbcm``, 3 ns to settle
+       and four LO periods.
+     - 10 s
+     -
 
-In CI the configuration runs each bench at the three corners, the chain and
-lo benches also with five mismatch samples at each corner, and the ramp and
-p1db benches once more at -40 C and 3.6 V on the slow process. In the
-sign-off run of 2026-12-21 named in the README, the spec check took 397 s of
-wall time on 8 cores.
+In CI the configuration runs each bench but drive at the three corners, the
+chain and lo benches also with five mismatch samples at each corner, and the
+ramp and p1db benches once more at -40 C and 3.6 V on the slow process. The
+drive bench and the crossing corners of section 6 are in
+crossings/haute_quad.toml, which CI does not run.
 
 3. Measurement
 ==============
@@ -112,12 +121,12 @@ swing per side (a quarter of the differential peak-to-peak).
 3.3 Compression
 ---------------
 
-p1db_post.py measures the wanted sideband of each amplitude step. The output
-1 dB compression point is interpolated between the two steps where the gain
-first falls 1 dB below that of the smallest step. If no step compresses by
-1 dB, the last step's output is printed and the log says that it is a lower
-bound. vce_max_v is the largest Vce of any npn13G2 from the start of the run to
-the end of the first compressed step.
+p1db_post.py measures the wanted sideband of each amplitude step over its one
+baseband period. The output 1 dB compression point is interpolated between the
+two steps where the gain first falls 1 dB below that of the smallest step. If
+no step compresses by 1 dB, the last step's output is printed and the log says
+that it is a lower bound. vce_max_v is the largest Vce of any npn13G2 from the
+start of the run to the end of the first compressed step.
 
 3.4 Supply ramp
 ---------------
@@ -138,10 +147,69 @@ start, over (k T / q) ln 8.
 3.5 Stability
 -------------
 
-The loop gain comes from the two injections by Tian's formula. The phase
-margin is read where the gain first falls through 0 dB, and the gain margin
-where the phase first falls through -180 degrees above that frequency, or at
-10 GHz if it never does.
+The stability bench opens four loops in one netlist, each with its own series
+voltage probe and shunt current probe (Tian's method). Only one probe is
+excited at a time and every probe is zero at DC, so the other loops stay
+closed and the operating point is that of the closed circuit. The loops are
+opened at these points:
+
+- the rail at full load, between the divider tap and the error amplifier
+  input (fb_out and fb_in of rail_loop), with the real blocks on VR,
+- the rail at no load, a second bias and rail with nothing on VR but the
+  rail's own divider,
+- the vcm shunt regulator, between its divider tap and the base of its
+  transistor (vcm_tap and vcm_base of bias_loop),
+- the PTAT core, between the drains of the mirror's diode branch and the
+  mirror's gate line (pgate_drive and pgate of bias_loop).
+
+Every loop of the PTAT core passes through the mirror's gate line, the
+cascode-bias branches and the start-up included. A break at the base of the
+diode-connected HBT would take in only the positive-feedback path through the
+eight-emitter device, whose gain stays below unity at a stable operating
+point, so that loop would have no crossing to read.
+
+stability_post.py forms each loop gain with Tian's formula (measure/loop.py)
+and prints the margins of every loop on a line of its own, then the least of
+all as pm_deg and gm_db. The phase margin is the least of 180 degrees plus the
+phase at every 0 dB crossing. The gain margin is the least attenuation where
+the phase crosses -180 degrees modulo 360, or the attenuation at 10 GHz, a
+lower bound, if the phase never gets there. A loop that never crosses 0 dB, or
+is still above 0 dB at 10 GHz, fails the post script, so its run gives no
+figure and the rows fail.
+
+Table 2 gives the margins of each loop from ``signoff sim
+signoff/haute_quad.toml stability --corner typical,slow,fast`` on 2026-12-22,
+commit aea689c.
+
+.. list-table:: Table 2. Loop margins, phase margin at the unity-gain frequency and gain margin
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Loop
+     - typical
+     - slow
+     - fast
+   * - rail, full load
+     - 88.8 degree at 286 kHz, 46.0 dB
+     - 89.9 degree at 131 kHz, 52.5 dB
+     - 88.4 degree at 311 kHz, 47.5 dB
+   * - rail, no load
+     - 77.9 degree at 336 kHz, 32.8 dB
+     - 79.0 degree at 329 kHz, 35.3 dB
+     - 78.5 degree at 312 kHz, 31.7 dB
+   * - vcm regulator
+     - 128.3 degree at 44.9 MHz, 27.9 dB
+     - 148.2 degree at 21.1 MHz, 29.1 dB
+     - 116.6 degree at 71.0 MHz, 26.3 dB
+   * - PTAT core
+     - 76.2 degree at 2.89 MHz, 36.9 dB
+     - 76.5 degree at 2.61 MHz, 37.2 dB
+     - 75.9 degree at 3.15 MHz, 36.5 dB
+
+The least phase margin is the PTAT core's and the least gain margin the vcm
+regulator's at every corner. The vcm regulator has only 2.5 dB of loop gain at
+typical, because the four 5 kohm bias resistors of the baseband inputs load its
+output toward the 1.5 V sources.
 
 3.6 Noise
 ---------
@@ -155,3 +223,431 @@ The baseband-side density at 20 MHz is taken at the mixer output and carried
 to rfout with the balun gain at 2.42 GHz, since the switching quads would move
 it next to the carrier. The larger of that and the rfout density at 2.42 GHz
 is printed, in dBm/Hz into 50 ohm.
+
+3.7 Baseband drive
+------------------
+
+The drive bench holds the baseband where a tone pair of peak ``bbpeak`` stands
+when I has its crest, so the I pair is at ``bbcm`` plus and minus half the peak
+and the Q pair at ``bbcm``. The drive is slow beside every pole of the chain,
+so the held state stands for the tone's crest. drive_post.py scans every
+npn13G2 of the expanded netlist with measure/vce.py over the whole run, the LO
+start included. A tone passes through every level below its crest, and the
+largest Vce is not monotonic in the peak, so a range is checked at every peak
+up to its largest.
+
+4. Settling
+===========
+
+Each transient bench settles for the shortest time after which a run with three
+times that settle moves no figure by more than 0.02 degree or 0.01 dB, checked
+at the typical corner with the five mismatch samples where the rows have them.
+The runs of this section were made on 2026-12-22 on the tree of commit 3aa6b69,
+which has the limiter and mixer of the main branch at that date.
+
+Table 3 lists the settles and the largest move of each figure.
+
+.. list-table:: Table 3. Settling runs at the typical corner
+   :header-rows: 1
+   :widths: 10 22 22 46
+
+   * - Bench
+     - Settle
+     - Tripled
+     - Largest move of a figure
+   * - lo
+     - 24 periods (low band), 3 ns (high band)
+     - ``--at cycles=72`` (low band), ``--at settle=9e-9`` (high band)
+     - phase_err_deg 0.0096 degree and amp_imb_db 0.0081 dB (2.4 GHz,
+       sample 5), lim_in_dc_min_v 0.5 mV, lo_swing_v 0.1 mV
+   * - chain
+     - 90 ns
+     - ``--at settle=2.7e-7``
+     - wanted_dbm below 0.001 dB, icc_ma 0.001 mA, lo_ft_dbc 0.006 dB and
+       ssb_dbc 0.012 dB (sample 2), over the rule
+   * - p1db
+     - 5 ns lead and 25 ns a step
+     - ``--at settle=7.5e-8 --at lead=1.5e-8``
+     - op1db_dbm 0.002 dB, wanted sideband of a step 0.001 dB, vce_max_v
+       0.1 mV
+
+The lo runs were ``signoff sim signoff/haute_quad.toml lo --corner typical
+--samples 5`` against the same with ``--at band=0 --at flo=3e8,9e8,1.5e9
+--at plo=-6,0 --at cycles=72 --samples 0``, ``--at band=0 --at flo=9e8
+--at plo=-6 --at cycles=72``, ``--at band=1 --at flo=1.5e9,3e9,5e9 --at
+plo=-6,0 --at settle=9e-9 --samples 0`` and ``--at band=1 --at flo=2.4e9
+--at plo=-6 --at settle=9e-9``. The chain runs were ``signoff sim
+signoff/haute_quad.toml chain --corner typical --samples 5`` with and without
+``--at settle=2.7e-7``, and the p1db runs ``signoff sim
+signoff/haute_quad.toml p1db --corner typical --at vdd=3.3 --at temp=27`` with
+and without the tripled settle. The figures against settle that chose these
+values are in the design notes "LO bench settling in the low band", "Chain
+bench settling under mismatch" and "Compression steps drift after each edge".
+
+The suppression of chain sample 2 breaks the rule by 0.002 dB. Its record
+with the tripled settle shows it at 47.980 dBc from 90 to 100 ns and rising by
+about 0.006 dB every 100 ns up to 47.992 dBc at 270 ns, a drift that a settle of
+practical length does not remove. The suppression and feedthrough of the
+typical run without mismatch are left out of the table. Near 75 dBc and below
+-110 dBc they are the numerical floor of tones 79 dB and more below the wanted
+sideband, and the feedthrough moved from -113.8 to -126.2 dBc.
+
+5. Time steps
+=============
+
+The largest time step of each transient bench is one for which a run with half
+that step moves no figure by more than 0.1 dB or 0.05 degree, at the typical
+corner. Figures in volts are given as they moved. The runs were made on the
+same tree and date as those of section 4, the ramp runs at commit aea689c,
+which probes the PTAT core inside bias_loop.
+
+Table 4 lists the steps and the largest move of each figure.
+
+.. list-table:: Table 4. Time-step runs at the typical corner
+   :header-rows: 1
+   :widths: 10 20 20 50
+
+   * - Bench
+     - Largest step
+     - Halved
+     - Largest move of a figure
+   * - chain
+     - 4 ps
+     - ``--at maxstep=2e-12``
+     - wanted_dbm 0.003 dB, icc_ma 0.001 mA, ssb_dbc 0.061 dB (sample 5),
+       lo_ft_dbc 0.274 dB (sample 4, -49.8 dBc), over the rule
+   * - lo
+     - a hundredth of a period
+     - ``--at points=200``
+     - phase_err_deg 0.036 degree (0.3 GHz, 0 dBm), amp_imb_db 0.0005 dB,
+       lo_swing_v 0.3 mV
+   * - p1db
+     - 8 ps
+     - ``--at maxstep=4e-12``
+     - op1db_dbm 0.011 dB, wanted sideband of a step 0.015 dB, vce_max_v
+       0.5 mV
+   * - ramp
+     - 2 ns
+     - ``--at maxstep=1e-9``
+     - vce_max_v 0.1 mV (1.3291 to 1.3292 V), ptat_ratio below 0.0001
+   * - drive
+     - a hundredth of a period
+     - ``--at points=200``
+     - vce_max_v below 0.1 mV at 0.8 and 1.0 V peak, fast corner
+
+The chain and lo runs are those of section 4 with the halved step. The p1db,
+ramp and drive runs were ``signoff sim signoff/haute_quad.toml p1db --corner
+typical --at vdd=3.3 --at temp=27``, ``signoff sim signoff/haute_quad.toml
+ramp --corner typical --at vdd=3.3 --at temp=27 --at tramp=1e-7,1e-5`` and
+``signoff sim crossings/haute_quad.toml drive --corner fast --at bbcm=1.5
+--at bbpeak=0.8,1.0``, each with and without the halved step.
+
+The chain's 4 ps step fails the rule by its feedthrough under mismatch,
+which moved by 0.274 dB in sample 4, 0.113 dB in sample 5 and 0.102 dB in
+sample 2, all near -50 dBc against the -30 dBc limit. The typical run without
+mismatch moved its suppression by 0.222 dB near 75 dBc. Halving the step
+doubles the chain's CPU time (126 to 138 s a run at 4 ps, 261 to 291 s at
+2 ps, three runs at once), and the 2 ps step of the first cut has no halved
+run either. With the earlier mixer of eight instances a Gm device, the same
+comparison with a 10 ns settle moved the feedthrough and suppression of two
+samples by at most 0.061 dB.
+
+6. Crossing corners
+===================
+
+The locked corners pair slow process with cold and low supply and fast process
+with hot and high supply. crossings/haute_quad.toml adds the other pairings
+that the specification's ranges allow, listed in Table 5, with the same cells
+and benches and the rows of the locked limits. Every MOS device, HBT and passive
+takes the model set named in the table.
+
+.. list-table:: Table 5. Crossing corners
+   :header-rows: 1
+   :widths: 24 22 18 18 18
+
+   * - Corner
+     - MOS and HBT
+     - R and C
+     - Supply
+     - Temperature
+   * - slow_cold_high
+     - ss, wcs
+     - wcs
+     - 3.6 V
+     - -40 C
+   * - fast_hot_low
+     - ff, bcs
+     - bcs
+     - 3.0 V
+     - 105 C
+   * - slow_fast_passives
+     - ss, wcs
+     - bcs
+     - 3.0 V
+     - -40 C
+   * - fast_slow_passives
+     - ff, bcs
+     - wcs
+     - 3.6 V
+     - 105 C
+
+``make crossings`` runs crossings/run, which runs the shortest bench of each
+block at each of these corners, without mismatch: stability and ramp (both
+ramp times) for bias and rail, lo at both edges of each band (0.3 and 1.5 GHz
+in the low band, 1.5 and 5 GHz in the high band, -6 and 0 dBm) for lo_buffer,
+filter and limiters, and chain for mixer and balun, followed by p1db where the
+chain meets every row. The logs and run folders are in build/crossings.
+
+Table 6 gives the results of ``make crossings`` on 2026-12-22 at commit
+aea689c, the worst value of each row over the runs of that corner. Every row
+was met except where the table says otherwise.
+
+.. list-table:: Table 6. Results at the crossing corners
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Row (bench)
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - phase margin (stability)
+     - 76.5 degree
+     - 75.9 degree
+     - 75.9 degree
+     - 76.3 degree
+   * - gain margin (stability)
+     - 29.1 dB
+     - 26.3 dB
+     - 27.6 dB
+     - 28.0 dB
+   * - vce_limit (ramp)
+     - 1.319 V
+     - 1.323 V
+     - 1.379 V
+     - not measured, both ramps stopped at 35 us
+   * - startup (ramp)
+     - 1.023
+     - 1.045
+     - 1.025
+     - not measured
+   * - LO phase, low band (lo)
+     - 0.880 degree (1.5 GHz, 0 dBm)
+     - 0.370 degree (1.5 GHz, 0 dBm)
+     - 0.517 degree (1.5 GHz, 0 dBm)
+     - 0.796 degree (1.5 GHz, 0 dBm)
+   * - LO amplitude, low band (lo)
+     - 0.036 dB
+     - 0.216 dB (0.3 GHz, -6 dBm)
+     - 0.149 dB (0.3 GHz, -6 dBm)
+     - 0.057 dB
+   * - LO phase, high band (lo)
+     - 0.646 degree (5 GHz, -6 dBm)
+     - 0.473 degree (5 GHz, 0 dBm)
+     - 0.826 degree (5 GHz, 0 dBm)
+     - 0.634 degree (5 GHz, -6 dBm)
+   * - LO amplitude, high band (lo)
+     - 0.114 dB
+     - 0.080 dB
+     - 0.061 dB
+     - 0.156 dB (5 GHz, -6 dBm)
+   * - wanted sideband (chain)
+     - -4.27 dBm
+     - -4.02 dBm
+     - -4.47 dBm
+     - -4.05 dBm
+   * - suppression, no mismatch (chain)
+     - 59.8 dBc
+     - 58.8 dBc
+     - 58.1 dBc
+     - 60.9 dBc
+   * - supply current (chain)
+     - 42.6 mA
+     - 58.0 mA
+     - 46.6 mA
+     - 52.2 mA
+   * - output_p1db (p1db)
+     - -1.29 dBm
+     - -0.81 dBm
+     - -1.40 dBm
+     - -0.79 dBm
+   * - p1db_vce_limit (p1db)
+     - 1.444 V
+     - 1.393 V
+     - 1.460 V
+     - 1.375 V
+
+One case fails. At fast_slow_passives both ramp runs stopped with "Timestep
+too small" at 35 us, the instant the LO and the held baseband start, on the
+PTAT core's HBTs (xq1, and xq8_1 in the 10 us ramp). Up to that instant the
+records show the core started (ptat_ratio 1.044), VR at 2.720 V and no
+npn13G2 above 1.102 V, but the rows take their figures from the whole run, so
+neither is measured. The supply current at fast_hot_low, 58.0 mA, is 2 mA
+under the 60 mA of the supply-current row, which the specification gives at
+3.3 V and 27 C only. The largest Vce up to compression, 1.460 V at
+slow_fast_passives on the Q cell's Gm device, is the closest to the limit.
+The crossing CPU time was 3600 s over 52 runs.
+
+7. Baseband drive range
+=======================
+
+The largest Vce of the baseband path falls on a Gm device whose base is at the
+low side of its pair, and it rises as the common mode falls. Table 7 gives the
+largest Vce of any npn13G2 from the drive bench over a grid of common modes and
+peaks at the three corners where it is highest, from ``signoff sim
+crossings/haute_quad.toml drive --corner fast,typical,slow_fast_passives --at
+bbcm=1.4,1.45,1.5,1.6,1.7 --at bbpeak=0.2,0.4,0.6,0.8,0.9,1.0,1.2`` on
+2026-12-22 at commit 6da0fed. The four other corners, run at common modes of
+1.45, 1.5 and 1.7 V and peaks of 0.6 to 1.2 V, reach at most 1.487 V
+(fast_hot_low, 1.45 V and 1.0 V peak), and at most 1.454 V at 1.5 V.
+
+.. list-table:: Table 7. Largest Vce in volts against baseband common mode and peak differential
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner, common mode
+     - 0.4 V
+     - 0.6 V
+     - 0.8 V
+     - 0.9 V
+     - 1.0 V
+     - 1.2 V
+     - Largest up to 1.0 V
+   * - fast, 1.40 V
+     - 1.283
+     - 1.382
+     - 1.472
+     - 1.504
+     - 1.514
+     - 1.492
+     - 1.514, over the limit
+   * - fast, 1.45 V
+     - 1.261
+     - 1.332
+     - 1.427
+     - 1.466
+     - 1.489
+     - 1.477
+     - 1.489
+   * - fast, 1.50 V
+     - 1.261
+     - 1.282
+     - 1.379
+     - 1.423
+     - 1.456
+     - 1.461
+     - 1.456
+   * - fast, 1.70 V
+     - 1.261
+     - 1.261
+     - 1.277
+     - 1.336
+     - 1.383
+     - 1.431
+     - 1.383
+   * - typical, 1.40 V
+     - 1.331
+     - 1.429
+     - 1.502
+     - 1.503
+     - 1.490
+     - 1.461
+     - 1.503, over the limit
+   * - typical, 1.50 V
+     - 1.273
+     - 1.331
+     - 1.423
+     - 1.454
+     - 1.458
+     - 1.431
+     - 1.458
+   * - slow_fast_passives, 1.40 V
+     - 1.383
+     - 1.479
+     - 1.506
+     - 1.492
+     - 1.477
+     - 1.447
+     - 1.506, over the limit
+   * - slow_fast_passives, 1.50 V
+     - 1.329
+     - 1.383
+     - 1.461
+     - 1.461
+     - 1.447
+     - 1.417
+     - 1.461
+
+The README states the range as common modes of 1.5 to 1.7 V with peaks up to
+1.0 V differential per pair, which keeps 39 mV below the limit at every corner.
+At 1.45 V the limit still holds up to 1.2 V peak, by 11 mV, and at 1.40 V it
+fails from 0.8 V peak. ``make drive-edge`` runs the low edge of the stated
+range, 1.5 V at every peak up to 1.0 V, at all seven corners. Its run on
+2026-12-22 at commit 6da0fed met the project's row drive_vce_limit in all 42
+runs, the largest being 1.4612 V on the I cell's Gm device at
+slow_fast_passives and 0.8 V peak.
+
+8. CPU time
+===========
+
+``make check`` ends with tools/cpu_table.py, which reads the CPU time from the
+run log of every run under build/signoff/ and fails when one is missing or
+cannot be read, and .ci/run prints the wall and CPU time of the whole check.
+Table 8 sums the table of ``make check`` on 2026-12-22 at commit 6da0fed. That
+check ran on three cores (``taskset -c 5-7``) of a machine that other jobs kept
+busy, with the load average between 6 and 10, so the times are those of a
+shared machine and not of CI's eight cores.
+
+.. list-table:: Table 8. CPU time of make check
+   :header-rows: 1
+   :widths: 16 12 18 18 18
+
+   * - Bench
+     - Runs
+     - CPU time
+     - Least run
+     - Largest run
+   * - chain
+     - 18
+     - 2725 s (45.4 min)
+     - 123 s
+     - 182 s
+   * - lo
+     - 66
+     - 816 s (13.6 min)
+     - 5 s
+     - 23 s
+   * - p1db
+     - 4
+     - 874 s (14.6 min)
+     - 191 s
+     - 255 s
+   * - ramp
+     - 8
+     - 1018 s (17.0 min)
+     - 121 s
+     - 138 s
+   * - stability
+     - 3
+     - 71 s (1.2 min)
+     - 19 s
+     - 27 s
+   * - noise
+     - 1
+     - 3 s
+     - 3 s
+     - 3 s
+   * - total
+     - 100
+     - 5507 s (91.8 min)
+     -
+     -
+
+The whole check took 1907 s of wall time and 5522 s of user CPU time on the
+three cores, the Python tests and signoff's own work included. The chain is
+half of the CPU time, and within each chain run the 90 ns settle is about three
+quarters of the simulated time. A run's user time on this machine rises when
+more runs share it, so the same check on CI's eight cores is expected to take
+more CPU time than the 91.8 min here. The design review's findings on the
+first cut give 1625 s on eight cores for the first cut's check on a clean
+clone, with each p1db run at 500 to 790 s against 191 to 255 s here.

@@ -41,38 +41,43 @@ Table 1 lists the blocks, one SPICE subcircuit each under circuit/.
 ## 2. Results
 
 Table 2 is spec/table.md of the sign-off run `signoff run
-signoff/haute_quad.toml` (signoff 1.6c) of 2026-12-21, made on the circuits and
-benches of this tree. Every figure comes from the schematic, that is
+signoff/haute_quad.toml` (signoff 1.6c) that `make check` made on 2026-12-22 at
+commit 6da0fed. Every figure comes from the schematic, that is
 transistor-level SPICE with estimated wire loads, since no block is drawn yet.
 Rows with mismatch report the worst of five fixed-seed samples at each corner.
-The last four rows are the project's own.
+The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.147 | dBm | typical | -4.147 | -4.147 | met on the schematic |
-| wanted sideband at every corner, same conditions | at least -13 | -4.344 | dBm | slow | -4.344 | -4.011 | met on the schematic |
-| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 40.566 | dBc | slow sample 2 | 40.566 | 49.815 | met on the schematic |
-| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -34.352 | dBc | fast sample 2 | -50.247 | -34.352 | met on the schematic |
-| sideband suppression at the typical corner | at least 45 | 74.04 | dBc | typical | 74.04 | 74.04 | met on the schematic (stretch) |
-| LO quadrature phase error, low band | at most 1.5 | 0.917 | deg | slow band=0 flo=1500000000.0 plo=0 | 0.0017 | 0.917 | met on the schematic |
-| LO quadrature phase error, high band | at most 1.5 | 0.706 | deg | slow band=1 flo=5000000000.0 plo=-6 | 0.0395 | 0.706 | met on the schematic |
-| LO amplitude imbalance, low band | at most 0.3 | 0.099 | dB | fast band=0 flo=300000000.0 plo=-6 | 0.0003 | 0.099 | met on the schematic |
-| LO amplitude imbalance, high band | at most 0.3 | 0.0786 | dB | slow band=1 flo=5000000000.0 plo=-6 | 0.0005 | 0.0786 | met on the schematic |
-| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.6155 | deg | slow band=0 flo=900000000.0 plo=-6 sample 3 | 0.2249 | 0.6155 | met on the schematic |
-| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.9969 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 4 | 0.3286 | 0.9969 | met on the schematic |
-| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.369 | dBm | slow | -1.369 | -0.739 | met on the schematic |
+| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.102 | dBm | typical | -4.102 | -4.102 | met on the schematic |
+| wanted sideband at every corner, same conditions | at least -13 | -4.292 | dBm | slow | -4.292 | -3.976 | met on the schematic |
+| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 45.11 | dBc | fast sample 2 | 45.11 | 66.591 | met on the schematic |
+| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -41.25 | dBc | fast sample 1 | -50.383 | -41.25 | met on the schematic |
+| sideband suppression at the typical corner | at least 45 | 75.252 | dBc | typical | 75.252 | 75.252 | met on the schematic (stretch) |
+| LO quadrature phase error, low band | at most 1.5 | 0.9181 | deg | slow band=0 flo=1500000000.0 plo=0 | 0.0015 | 0.9181 | met on the schematic |
+| LO quadrature phase error, high band | at most 1.5 | 0.6707 | deg | slow band=1 flo=3000000000.0 plo=0 | 0.0356 | 0.6707 | met on the schematic |
+| LO amplitude imbalance, low band | at most 0.3 | 0.2158 | dB | fast band=0 flo=300000000.0 plo=-6 | 0.0014 | 0.2158 | met on the schematic |
+| LO amplitude imbalance, high band | at most 0.3 | 0.1145 | dB | slow band=1 flo=5000000000.0 plo=-6 | 0.0004 | 0.1145 | met on the schematic |
+| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.3115 | deg | slow band=0 flo=900000000.0 plo=-6 sample 3 | 0.006 | 0.3115 | met on the schematic |
+| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.5293 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 3 | 0.0159 | 0.5293 | met on the schematic |
+| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.314 | dBm | slow | -1.314 | -0.701 | met on the schematic |
 | wanted-sideband level across the low band, model | at most 3 |  | dB |  |  |  | not measured |
 | wanted-sideband level across the high band, model | at most 3 |  | dB |  |  |  | not measured |
-| supply current, LO and baseband running | at most 60 | 48.624 | mA | typical | 48.624 | 48.624 | met on the schematic |
-| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -152.03 | dBm/Hz | typical | -152.03 | -152.03 | met on the schematic (stretch) |
-| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.2992 | V | slow tramp=1e-07 | 0.7772 | 1.2992 | met on the schematic |
+| supply current, LO and baseband running | at most 60 | 48.817 | mA | typical | 48.817 | 48.817 | met on the schematic |
+| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -152.01 | dBm/Hz | typical | -152.01 | -152.01 | met on the schematic (stretch) |
+| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3291 | V | typical tramp=1e-07 | 0.7801 | 1.3291 | met on the schematic |
 | PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0455 |  | fast tramp=1e-07 | 1.0228 | 1.0455 | met on the schematic |
-| least phase margin of the feedback loops | at least 45 | 88.383 | deg | fast | 88.383 | 89.896 | met on the schematic |
-| least gain margin of the feedback loops | at least 10 | 46.017 | dB | typical | 46.017 | 52.432 | met on the schematic |
+| least phase margin of the feedback loops | at least 45 | 75.879 | deg | fast | 75.879 | 76.508 | met on the schematic |
+| least gain margin of the feedback loops | at least 10 | 26.298 | dB | fast | 26.298 | 29.121 | met on the schematic |
 | model against transistors, sideband suppression at 2.4 GHz | at most 3 |  | dB |  |  |  | not measured |
-| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.2997 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | 0.9195 | 1.2997 | met on the schematic |
-| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4614 | V | slow | 1.4032 | 1.4614 | met on the schematic |
-| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4625 | V | slow temp=-40 vdd=3.6 | 1.4625 | 1.4625 | met on the schematic |
+| trim register outputs that differ from its reference model, self-checking bench in Icarus | at most 0 |  |  |  |  |  | not measured |
+| trim register outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and design-rule violations of the trim register after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup or hold slack of the routed trim register at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack of the routed trim register at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.3191 | V | slow temp=-40 tramp=1e-05 vdd=3.6 | 0.921 | 1.3191 | met on the schematic |
+| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4431 | V | slow | 1.4037 | 1.4431 | met on the schematic |
+| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4441 | V | slow temp=-40 vdd=3.6 | 1.4441 | 1.4441 | met on the schematic |
 
 ## 3. Pins
 
@@ -133,10 +138,14 @@ Table 4 describes the repository.
 
 ## 5. Status
 
-That run ends SIGNOFF OPEN. It meets 19 of the 22 binding rows and both
-stretch rows, and the three rows it cannot measure are on the pending list.
+That run ends SIGNOFF OPEN. It meets 19 of the 27 binding rows, three of them
+the project's own, and both stretch rows. The eight rows it cannot measure are
+on the pending list.
 
 The rows of the Verilog-A model (band flatness and model agreement) are not
 built yet, nor are the drawn lo_core, the datasheet, the feedthrough trim DAC
-and the planned faults; signoff/pending lists each of them. The crossings of
-the specification's ranges have not been run block by block yet.
+and the planned faults; signoff/pending lists each of them. The crossing corners
+of the specification's ranges have been run block by block (doc/benches.rst,
+section 6). Every row holds there except at the fast process with slow
+passives, 105 C and 3.6 V, where the ramp bench stops with "timestep too small"
+as the signals start, so its rows are not measured at that corner.
