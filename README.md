@@ -106,14 +106,17 @@ them, installs:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list, signoff/pending.
 - ngspice (45 was used) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout (0.30.8 was used), which runs the layout scripts with the kit's
+  PCells.
 - Python 3 with NumPy, for the measurement code in measure/.
 
-Two commands do the set-up and the work:
+Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the chain bench at the typical corner and prints its figures |
-| `make check` | runs the Python tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
+| `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py |
+| `make check` | runs the Python tests, draws lo_core, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
 designing. CI runs .ci/run, which installs any missing system package, calls
@@ -128,10 +131,11 @@ Table 4 describes the repository.
 | Path | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block, and the top level |
+| layout/ | klayout.db scripts that draw lo_core, the filter and the limiter, and their wiring helpers |
 | bench/ | ngspice testbenches and their Python post scripts |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
-| tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script that runs them |
 | tools/ | set-up, the CPU time of a run and the table of them, the mismatch record |
 | doc/ | design review, benches and notes on design failures |
@@ -143,9 +147,18 @@ the project's own, and both stretch rows. The eight rows it cannot measure are
 on the pending list.
 
 The rows of the Verilog-A model (band flatness and model agreement) are not
-built yet, nor are the drawn lo_core, the datasheet, the feedthrough trim DAC
-and the planned faults; signoff/pending lists each of them. The crossing corners
-of the specification's ranges have been run block by block (doc/benches.rst,
-section 6). Every row holds there except at the fast process with slow
-passives, 105 C and 3.6 V, where the ramp bench stops with "timestep too small"
-as the signals start, so its rows are not measured at that corner.
+built yet, nor are the datasheet, the feedthrough trim DAC and the planned
+faults other than the layout fault; signoff/pending lists each of them. The
+crossing corners of the specification's ranges have been run block by block on
+the schematic (doc/benches.rst, section 6). Every row holds there except at the
+fast process with slow passives, 105 C and 3.6 V, where the ramp bench stops
+with "timestep too small" as the signals start, so its rows are not measured at
+that corner.
+
+lo_core is drawn (layout/lo_core.py, 588.6 by 284.3 um) and signed off alone
+by signoff/lo_core.toml. In its run of 2026-12-22 (signoff 1.6c) the kit's DRC
+deck found no error, LVS matched, and the extracted core held its row with a
+worst LO phase error of 0.149 degree at 2.4 GHz in the high band (slow corner).
+The rows of Table 2 still come from the schematic, since haute_quad.toml does
+not take the layout of lo_core yet, and the layout fault
+(tests/faults/q_output_wires.patch) is not listed in a configuration yet.
