@@ -56,12 +56,12 @@ cpu:
 # ---- records outside CI -------------------------------------------------------
 
 # shortest bench of each block at the crossing corners, logs in build/crossings
-crossings: setup
+crossings: setup layout
 	SIGNOFF=$(SIGNOFF) crossings/run
 
 # baseband drive at the low common-mode edge of its range, every peak up to
 # the largest, at every corner
-drive-edge: setup
+drive-edge: setup layout
 	$(SIGNOFF) sim crossings/haute_quad.toml drive --out build/drive_edge \
 	  --corner typical,slow,fast,slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives \
 	  --at bbcm=1.5 --at bbpeak=0.2,0.4,0.6,0.8,0.9,1.0

@@ -66,6 +66,9 @@ option method=gear reltol=1e-4
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_p) v(lo_n)
 tran $&tstep $&tstop $&tstart $&tstep
 write lo_core.raw
+
+* CPU time for the run table
+shell python3 $ROOT/tools/run_cpu.py
 .endc
 
 .end
