@@ -263,7 +263,10 @@ Each transient bench settles for the shortest time after which a run with three
 times that settle moves no figure by more than 0.02 degree or 0.01 dB, checked
 at the typical corner with the five mismatch samples where the rows have them.
 The runs of this section were made on 2026-12-22 on the tree of commit 3aa6b69,
-which has the limiter and mixer of the main branch at that date.
+which has the limiter and mixer of the main branch at that date and simulates
+lo_core from its schematic. The runs of sections 5 to 8 simulate the
+schematic too. The merge of commit fbf3901 brought the drawn and extracted
+lo_core into every bench, and none of these records has been repeated on it.
 
 Table 3 lists the settles and the largest move of each figure.
 
@@ -668,6 +671,13 @@ three cores, the Python tests and signoff's own work included. The chain is
 half of the CPU time, and within each chain run the 90 ns settle is about three
 quarters of the simulated time. A run's user time on this machine rises when
 more runs share it, so the same check on CI's eight cores is expected to take
-more CPU time than the 91.8 min here. The design review's findings on the
+more CPU time than the 91.8 min here. After the merge of the extracted
+lo_core (commit 128ae1d), single typical runs took 18 s for stability, 18 s for
+lo at 0.3 GHz in the low band (14 s on the schematic) and 40 s for the lo_core
+bench, and the drive run at the fast corner 33 s (10 s on the schematic).
+The ramp run with the 100 ns ramp took 352 s against 123 s on the
+schematic, so the eight ramp runs alone would take about 47 CPU-minutes on
+the extracted core. The chain and p1db benches were not run on it. The design
+review's findings on the
 first cut give 1625 s on eight cores for the first cut's check on a clean
 clone, with each p1db run at 500 to 790 s against 191 to 255 s here.
