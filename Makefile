@@ -10,7 +10,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test layout signoff bench mismatch-record clean
+.PHONY: setup sim check test layout signoff cpu bench mismatch-record crossings drive-edge clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -33,7 +33,7 @@ mismatch-record: setup
 
 # ---- tests and sign-off -------------------------------------------------------
 
-check: setup test layout signoff
+check: setup test layout signoff cpu
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -48,6 +48,23 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# CPU time of every run that the sign-off left
+cpu:
+	$(PYTHON) tools/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
+# ---- records outside CI -------------------------------------------------------
+
+# shortest bench of each block at the crossing corners, logs in build/crossings
+crossings: setup layout
+	SIGNOFF=$(SIGNOFF) crossings/run
+
+# baseband drive at the low common-mode edge of its range, every peak up to
+# the largest, at every corner
+drive-edge: setup layout
+	$(SIGNOFF) sim crossings/haute_quad.toml drive --out build/drive_edge \
+	  --corner typical,slow,fast,slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives \
+	  --at bbcm=1.5 --at bbpeak=0.2,0.4,0.6,0.8,0.9,1.0
 
 clean:
 	rm -rf build
