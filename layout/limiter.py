@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# limiter.py    Layout of the two-stage LO limiter
+# limiter.py    Layout of the three-stage LO limiter
 # ----------------------------------------------------------------------------
 
 import os
@@ -24,11 +24,14 @@ RBASE        = (0.5, 38.64)
 RBASE_2      = (0.5, 38.64)
 RREF         = (1.0, 3.62)
 RTAIL_1      = (10.0, 2.92)
-RTAIL_2      = (15.0, 2.92)
+RTAIL_2      = (10.0, 2.92)
+RTAIL_3      = (15.0, 2.92)
 RCM_1        = (4.0, 2.56)
 RLOAD_1      = (3.0, 2.06)
-RCM_2        = (8.0, 1.28)
-RLOAD_2      = (4.0, 1.28)
+RCM_2        = (4.0, 2.56)
+RLOAD_2      = (3.0, 2.06)
+RCM_3        = (8.0, 1.28)
+RLOAD_3      = (4.0, 1.28)
 
 # ---- floorplan ----------------------------------------------------------------
 
@@ -54,6 +57,7 @@ CBIAS2_X     = 71.70       # top plates 1.76 um apart (TM1.b)
 GND_RISER    = 71.90
 STAGE_1_X    = 75.00
 STAGE_GAP    = 5.50
+STAGE_3_GAP  = 0.40        # stage 3 continues the pitch of stage 2
 RIGHT_MARGIN = 4.00
 
 # interstage band above the top rail
@@ -65,10 +69,14 @@ FEED_STEP    = 2.50
 BIAS2_Y      = 73.00       # TopMetal1 bias2 bus
 BIAS2_RISER  = 34.42
 
-# pair rows: stage 1 has one device a side between dummies, stage 2 four a
-# side in common centroid; both rows share one centre
-PAIR_ORDER_1 = "   DABD   "
+# pair rows in common centroid between dummies, all on one ten-slot frame:
+# two devices a side in stage 1, four in stages 2 and 3
+PAIR_ORDER_1 = "  DABBAD  "
 PAIR_ORDER_2 = "DABBAABBAD"
+PAIR_ORDER_3 = "DABBAABBAD"
+TAIL_ORDER_1 = " DRTTTTD"
+TAIL_ORDER_2 = "  DTTTTD"
+TAIL_ORDER_3 = " DTTTTTTD"
 
 PDK_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
@@ -396,6 +404,27 @@ def interstage(cell, pair_1, pair_2):
     return cbias2_bottom, spine_right
 
 
+# ---- stage 2 to stage 3 ---------------------------------------------------------
+
+def direct_coupling(cell, pair_2, pair_3):
+    """Stage 2 collectors down to the stage 3 bases across the gap between them.
+
+    s2_p leaves the upper collector bus for the upper base bus and s2_n the
+    lower for the lower, so both drop about 9.8 um and their Metal2 runs add
+    up to the same length.
+    """
+    edge = pair_2.centre(9) + 3.35 + STAGE_3_GAP / 2
+    for riser, collector, base, name in ((edge - 0.6, 2, -1, "s2_p"), (edge + 0.6, 1, -2, "s2_n")):
+        top_low, top_high = pair_2.bus(collector)
+        low, high = pair_3.bus(base)
+        box(cell, "Metal2", pair_2.span()[1], top_low, riser + 0.3, top_high)
+        via(cell, "Metal2", "Metal3", riser - 0.3, top_low, riser + 0.3, top_high)
+        vwire(cell, "Metal3", riser, low, top_high, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", riser - 0.3, low, riser + 0.3, high)
+        box(cell, "Metal2", riser - 0.3, low, pair_3.span()[0], high)
+        label(cell, name, "Metal3", riser, (low + top_high) / 2)
+
+
 # ---- limiter ------------------------------------------------------------------
 
 def draw(layout):
@@ -404,11 +433,15 @@ def draw(layout):
 
     # ---- stages
     stage_2_x = STAGE_1_X + 9 * PITCH + 6.7 + STAGE_GAP
-    pair_1, tails_1 = stage(cell, STAGE_1_X, PAIR_ORDER_1, " DRTTTTD", RTAIL_1, RLOAD_1, RCM_1,
+    stage_3_x = stage_2_x + 9 * PITCH + 6.7 + STAGE_3_GAP
+    pair_1, tails_1 = stage(cell, STAGE_1_X, PAIR_ORDER_1, TAIL_ORDER_1, RTAIL_1, RLOAD_1, RCM_1,
                             {"cm": "s1_cm"})
-    pair_2, tails_2 = stage(cell, stage_2_x, PAIR_ORDER_2, " DTTTTTTD", RTAIL_2, RLOAD_2, RCM_2,
-                            {"cm": "s2_cm"})
-    right = pair_2.centre(9) + 3.35 + RIGHT_MARGIN
+    pair_2, _ = stage(cell, stage_2_x, PAIR_ORDER_2, TAIL_ORDER_2, RTAIL_2, RLOAD_2, RCM_2,
+                      {"cm": "s2_cm"})
+    pair_3, tails_3 = stage(cell, stage_3_x, PAIR_ORDER_3, TAIL_ORDER_3, RTAIL_3, RLOAD_3, RCM_3,
+                            {"cm": "s3_cm"})
+    right = pair_3.centre(9) + 3.35 + RIGHT_MARGIN
+    direct_coupling(cell, pair_2, pair_3)
 
     # ---- tail reference
     ref_slot = 2
@@ -425,10 +458,10 @@ def draw(layout):
     vwire(cell, "Metal3", ref_x, high.bottom, TAIL_ROW + 0.7, RISER_WIDTH)
     via(cell, "Metal2", "Metal3", ref_x - 0.3, TAIL_ROW - 0.7, ref_x + 0.3, TAIL_ROW + 0.7)
 
-    # ---- bias current bus across both tail rows
+    # ---- bias current bus across the tail rows
     ib_low, ib_high = tails_1.bus(-1)
     box(cell, "Metal2", tails_1.centre(ref_slot) - STUB_WIDTH, ib_low,
-        tails_2.centre(7) + STUB_WIDTH, ib_high)
+        tails_3.centre(7) + STUB_WIDTH, ib_high)
     ib_x = tails_1.gap(ref_slot)
     via(cell, "Metal2", "Metal3", ib_x - 0.3, ib_low, ib_x + 0.3, ib_high)
     vwire(cell, "Metal3", ib_x, 0.0, ib_high, RISER_WIDTH)
@@ -437,10 +470,10 @@ def draw(layout):
     # ---- interstage coupling and stage 2 base feeds
     cbias2_bottom, bias2_right = interstage(cell, pair_1, pair_2)
 
-    # ---- outputs: stage 2 collectors to the right edge
+    # ---- outputs: stage 3 collectors to the right edge
     for level, name in ((1, "out_n"), (2, "out_p")):
-        low, high = pair_2.bus(level)
-        box(cell, "Metal2", pair_2.span()[1], low, right, high)
+        low, high = pair_3.bus(level)
+        box(cell, "Metal2", pair_3.span()[1], low, right, high)
         pin(cell, name, "Metal2", right - 0.8, low, right, high)
 
     # ---- input coupling
