@@ -206,8 +206,9 @@ class Row:
         return self.centre(slot) + PITCH / 2
 
     def bus(self, level):
-        """y span of a bus: 1 and 2 above the row, -1 and -2 below."""
-        offsets = {1: (4.10, 4.90), 2: (5.40, 6.20), -1: (-4.30, -3.50), -2: (-5.80, -5.00)}
+        """y span of a bus: 1 and 2 above the row, -1 and -2 below, 0 over its collectors."""
+        offsets = {0: (2.00, 2.80), 1: (4.10, 4.90), 2: (5.40, 6.20), -1: (-4.30, -3.50),
+                   -2: (-6.30, -5.50)}
         low, high = offsets[level]
         return self.y + low, self.y + high
 
@@ -283,11 +284,13 @@ def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets)
         if kind == "D":
             pair.dummy(slot, -1 if slot < first else 1, rail)
 
-    # tails: collectors to the pair's emitters, bases on ib
+    # Tails: collectors to the pair's emitters, bases on ib. The collector bus
+    # lies over the cells, 2.1 um clear of the pair's lower base bus, so that
+    # the emitter node loads both base nets alike.
     units = [slot for slot, kind in enumerate(tail_slots) if kind == "T"]
-    tails.draw_bus(1, tails.centre(units[0]) - STUB_WIDTH, tails.centre(units[-1]) + STUB_WIDTH)
+    tails.draw_bus(0, tails.centre(units[0]) - STUB_WIDTH, tails.centre(units[-1]) + STUB_WIDTH)
     for slot in units:
-        tails.stub(slot, "c", 1)
+        tails.stub(slot, "c", 0)
         tails.stub(slot, "b", -1)
     tails.strap(units[0], units[-1])
     for slot, kind in enumerate(tail_slots):
@@ -295,7 +298,7 @@ def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets)
             tails.dummy(slot, -1 if slot < units[0] else 1, rail)
 
     # tail collectors up to the pair's emitter strap
-    bus_low, bus_high = tails.bus(1)
+    bus_low, bus_high = tails.bus(0)
     for slot in units[:-1]:
         x = tails.gap(slot)
         vwire(cell, "Metal3", x, bus_low, PAIR_ROW + 0.7, RISER_WIDTH)
