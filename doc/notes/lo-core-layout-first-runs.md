@@ -15,3 +15,22 @@ When stage 1 went to one device a side, LVS of lo_core reported xlim_i/base_p, x
 The TopMetal1 that the cmim PCell draws follows its Vmim grid rather than a fixed inset. It lies 0.285 um inside a 25.77 um MIM but 0.04 um outside a 36.46 um one, so a bias2 capacitor placed 1.2 um from the bias capacitor gave two TM1.b errors (1.12 um against 1.64 um). The capacitor helper now reads both plates back from the PCell, and the two MIMs are 1.84 um apart.
 
 These runs were `signoff run signoff/lo_core.toml --only drc,lvs` on 2026-12-22, the first on commit 0968fa9 and the second on a draft of commit 1aa8076.
+
+## Redrawing for three stages
+
+Stage 3 follows stage 2 on the same 7.1 um pitch, and the stage 2 collectors drop to the stage 3 bases in the gap between the two rows. The first draft passed DRC and LVS, but its extraction gave s2_n 2.3 fF more than s2_p. The difference was coupling to the stage 3 emitter node, 4.8 fF on s2_n against 2.2 fF on s2_p. The tail row's collector bus, which is that node, ran 0.5 um below the pair's lower base bus over the whole width of the tail, and the lower base bus carries s2_n. Every stage was drawn the same way, so base2_n and base_n carried the same excess. The tail collector bus now lies over its own cells, 2.0 to 2.8 um above the tail row, and the lower base bus of every pair row sits 0.5 um lower in the room that this freed. The second move also takes 1.6 fF of p-to-n coupling off the stage 2 collectors.
+
+The table below gives the capacitance of each net summed over the extracted Cw elements, to ground and to other nets, in the I limiter. The Q limiter's values are the same.
+
+| Net            | First draft (fF) | Final (fF) |
+|----------------|-----------------:|-----------:|
+| s1_p           | 17.93            | 17.93      |
+| s1_n           | 17.70            | 17.70      |
+| base2_p        | 24.82            | 23.25      |
+| base2_n        | 27.63            | 24.99      |
+| s2_p           | 25.37            | 24.03      |
+| s2_n           | 27.66            | 24.43      |
+| lo_ip          | 16.98            | 16.98      |
+| lo_in          | 16.15            | 16.15      |
+
+Both columns come from `signoff run signoff/lo_core.toml` on 2026-12-22, the first on commit 539fb34 and the second on commit e0c3062.
