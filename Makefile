@@ -38,9 +38,12 @@ check: setup test layout signoff cpu
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# lo_core GDS from its klayout.db script, with the kit's PCells
+# lo_core GDS from its klayout.db script, with the kit's PCells, then its
+# extraction and the reduced netlist that the benches simulate
 layout: setup
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
+	$(SIGNOFF) extract -D reduced= signoff/lo_core.toml lo_core
+	$(PYTHON) tools/reduce_extraction.py build/extracted/lo_core.spice build/extracted/lo_core.reduced.spice
 
 signoff:
 	@cat signoff/pending

@@ -23,13 +23,15 @@ iiref   0        iref    dc 100u
 vband   band_src 0       {band*vdd}
 rband   band_src band    1k
 
-* LO from 100 ohm, AC-coupled
+* LO from 100 ohm, AC-coupled through 100 pF. The 1 nF that the pin table
+* allows recharges for some 100 ns after the LO starts and only lengthens the
+* settle; the ramp bench keeps 1 nF, where the charge matters.
 vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 0)
 vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 180)
 rlop    lop_src  lop_ac  50
 rlon    lon_src  lon_ac  50
-clop    lop_ac   lop     1n
-clon    lon_ac   lon     1n
+clop    lop_ac   lop     100p
+clon    lon_ac   lon     100p
 
 * baseband from 100 ohm per pair, I = cos, Q = sin (Q lags I by 90 degrees)
 vbbip   bbip_src 0       dc 1.5 sin(1.5 {bbpeak/2} {fbb} 0 0 90)

@@ -50,7 +50,9 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* A truncation-error tolerance of 1 rather than 7 keeps the LO followers
+* from stalling the step at the fast corner, 0.3 GHz and 0 dBm.
+option method=gear reltol=1e-4 trtol=1
 save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)
 + v(xdut.xlo_core.xlim_i_base_p) v(xdut.xlo_core.xlim_i_base_n)

@@ -62,7 +62,9 @@ xw_lo_qn lo_qn   0       cparasitic c=15f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* A truncation-error tolerance of 1 rather than 7 keeps the LO followers
+* from stalling the step at the fast corner, 0.3 GHz and 0 dBm.
+option method=gear reltol=1e-4 trtol=1
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_p) v(lo_n)
 tran $&tstep $&tstop $&tstart $&tstep
 write lo_core.raw

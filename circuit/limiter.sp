@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* limiter.sp    Two-stage LO limiting amplifier
+* limiter.sp    Three-stage LO limiting amplifier
 * ----------------------------------------------------------------------------
 
 .subckt limiter vr gnd ib in_p in_n out_p out_n

@@ -178,3 +178,70 @@ Table 2 lists the four cases of the second review. Each held for the plan.
        of the noise bench's deck run on 2026-12-21.
      - vce_limit, whose ramp bench first scans every npn13G2 at the DC point
        with iref missing
+
+4. Review of the first cut
+==========================
+
+The first cut, with every block on transistors and every bench running, was
+reviewed as a whole and run again on a clean clone. Table 3 lists the five
+findings with their fixes.
+
+.. list-table:: Table 3. Review of the first cut
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Worst of the 15 CI samples: carrier feedthrough -34.35 dBc and
+       sideband suppression 40.57 dBc, with 24 more samples at typical
+       reaching -34.4 dBc and 38.5 dBc.
+     - serious
+     - The feedthrough came in equal parts from the Gm devices' Vbe offset
+       and from the 4 um wide tail and degeneration resistors. The Gm
+       devices are now sixteen Nx=1 instances each and those resistors three
+       times wider and longer. The suppression came from the limiters' LO
+       phase error, set by the capacitance that each npn13G2's area error
+       carries, and in one sample from a stage 1 offset that reached the
+       quad as a duty-cycle error. Stage 1 has two Nx=1 devices a side, the
+       later stages are AC-coupled, and a third stage keeps the limiting
+       hard on the drawn filter. The notes on the carrier feedthrough, the
+       LO phase error under mismatch and the limiter offset give the runs.
+     - sideband_suppression and carrier_feedthrough; make mismatch-record,
+       before and after, in the bench document
+   * - 20
+     - The stability bench opened only the rail, while the vcm shunt
+       regulator and the PTAT core are loops as well.
+     - serious
+     - The bench opens the rail at full load and at no load, the vcm
+       regulator and the PTAT core, prints each loop's margins on a line of
+       its own and the least of all as pm_deg and gm_db.
+     - rail_phase_margin and rail_gain_margin
+   * - 21
+     - The lo bench measured from max(3/flo, 3 ns), inside the 20 ns settling
+       of the limiter input coupling (0.217 degree at 0.3 GHz), and the chain
+       bench's feedthrough moved by 0.54 dB with a longer settle.
+     - minor
+     - The lo bench settles 24 LO periods in the low band and the chain bench
+       settles long enough that tripling the settle moves no figure by more
+       than 0.02 degree or 0.01 dB; the chain's stop time follows settle and
+       periods.
+     - the settling records in the bench document
+   * - 22
+     - make check took 1625 s on 8 cores, with p1db runs of 500 to 790 s.
+     - serious
+     - Every run prints its CPU time and make check prints the table and the
+       total. p1db takes one baseband period a step, the time steps come from
+       halving runs, and the benches simulate a reduced netlist of the
+       extracted core.
+     - the CPU table of make check, recorded in the bench document
+   * - 23
+     - At 1.0 V peak, 2.5 times the specified drive, the Q cell's Gm device
+       sees 1.46 V at slow, -40 C and 3.6 V, 38 mV from the limit.
+     - minor
+     - The pin table states the baseband common-mode and peak ranges over
+       which the 1.5 V limit holds.
+     - make drive-edge, recorded in the bench document
