@@ -56,10 +56,15 @@ option method=gear reltol=1e-4
 * A reset between runs made the time step collapse once the LO started, so
 * the runs differ only by alter, which keeps the parsed circuit.
 
+* The transient runs start unpowered, every node at 0 V (uic). Without it
+* the operating point takes each source's dc value, so the ramp began from a
+* powered circuit, and at the slow corner that operating point gave NaN in
+* the PTAT core's HBT and failed to converge at all.
+
 * scan scripts for every npn13G2 of the expanded netlist
 listing e > listing.txt
 shell PYTHONPATH=$ROOT python3 -m measure.vce listing.txt scan_op.sp op
-shell PYTHONPATH=$ROOT python3 -m measure.vce --save xdut.xbias.xloops.ptat_hi --save xdut.xbias.xloops.ptat_lo --save xdut.vr --save lop listing.txt scan_tran.sp tran 1n 35.008u 0 $&tmax
+shell PYTHONPATH=$ROOT python3 -m measure.vce --save xdut.xbias.xloops.ptat_hi --save xdut.xbias.xloops.ptat_lo --save xdut.vr --save lop listing.txt scan_tran.sp tran 1n 35.008u 0 $&tmax uic
 
 * supply up, iref missing, at the DC operating point
 alter @iiref[dc] = 0
@@ -67,7 +72,6 @@ source scan_op.sp
 write ramp_op.raw
 
 * iref switched on after VCC has settled
-alter @iiref[dc] = 100u
 source scan_tran.sp
 write ramp_late.raw
 

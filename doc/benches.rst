@@ -160,6 +160,10 @@ changed only by ``alter`` on the iref source:
 2. the ramp with iref switched on 1 us after VCC has settled,
 3. the ramp with iref flowing from 1 ns, before VCC starts to rise.
 
+Both ramps start unpowered, with every node at 0 V (``uic``), since the
+operating point of a transient takes each source's dc value rather than its
+value at t = 0 (design note "Ramp bench started from a powered circuit").
+
 Each analysis prints the largest Vce of any npn13G2 over its whole record. Each
 ramp also prints ptat_ratio, the PTAT core's delta-Vbe just before the signals
 start, over (k T / q) ln 8.

@@ -97,16 +97,14 @@ def parse(text):
     return header, subckt, devices, capacitors, floating, ends
 
 
+def signal_nodes(device):
+    """Terminals other than the bulk or substrate."""
+    return device.nodes if device.model == "cap_cmim" else device.nodes[:-1]
+
+
 def drop_dummies(devices):
     """Devices with every signal terminal on one net carry nothing."""
-    kept = []
-    for device in devices:
-        signal = device.nodes[:3] if device.model in MOS or device.model == "npn13g2" else device.nodes[:2]
-        if device.model in MOS:
-            signal = [device.nodes[0], device.nodes[1], device.nodes[2]]
-        if len(set(signal)) > 1:
-            kept.append(device)
-    return kept
+    return [device for device in devices if len(set(signal_nodes(device))) > 1]
 
 
 def merge_mos(devices):
@@ -164,7 +162,7 @@ def merge_resistors(devices, keep, absorbed):
 
         uses = defaultdict(list)
         for device in devices:
-            for node in device.nodes[:len(device.nodes) - (1 if device.model in ("rppd", "npn13g2") or device.model in MOS else 0)]:
+            for node in signal_nodes(device):
                 uses[node].append(device)
         joined = False
         for node, users in uses.items():

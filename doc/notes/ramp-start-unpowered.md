@@ -1,0 +1,25 @@
+# Ramp bench started from a powered circuit
+
+The CI run of commit 26856c0 on a clean clone (2026-12-22) gave no figure for
+vce_limit, startup and vce_limit_cold_high_supply at the slow corner: the
+operating point before each ramp failed through dynamic and true gmin stepping
+and source stepping, and the transient fallback stopped with "timestep too
+small" on the PTAT core's diode HBT, with every node at NaN. The kit's HBT
+printed "The temperature limiting function received NaN" in the first Newton
+steps; at typical, gmin stepping recovered from it.
+
+Two faults lay behind it. The bench's supply, band and iref sources carry a
+dc value for the first analysis (VCC up, iref missing), and ngspice takes that
+dc value for the operating point of a transient, not the value at t = 0. So
+each ramp began from a powered operating point and the supply then stepped to
+zero at t = 0, which is not a power-up from cold. And that operating point, at
+-40 C on the slow models, did not converge. Setting the dc values to zero
+before the ramps (a draft of this fix) still failed the same way at the slow
+corner, with the schematic of lo_core as well as the extracted one.
+
+The ramps now run with uic: every node starts at 0 V, which is the unpowered
+circuit with its capacitors discharged, and no operating point is solved. The
+slow-corner ramp with the 100 ns ramp then finished in 153 s of CPU time,
+with the PTAT ratio at 1.023 and the largest Vce 1.358 V (run by hand in a copy
+of the signoff run folder of `signoff sim signoff/haute_quad.toml ramp
+--corner slow --at tramp=1e-7`, 2026-12-22).
