@@ -62,7 +62,7 @@ xr1_qp    q_tie   s1_qp   gnd  rppd  w=4u  l=2.06u
 xr1_in    in_n    s1_in   gnd  rppd  w=4u  l=2.06u
 xr1_qn    q_tie   s1_qn   gnd  rppd  w=4u  l=2.06u
 * capacitors in halves for the common-centroid rows, each pair the capacitance
-* of the square it replaces: 20.34u, 12.04u and 7.54u
+* of the square it replaces: 20.34u, 12.04u and 6.54u
 xc1_ip    q_tie   s1_ip   cap_cmim  w=60u  l=3.41u  m=2
 xc1_qp    in_p    s1_qp   cap_cmim  w=60u  l=3.41u  m=2
 xc1_in    q_tie   s1_in   cap_cmim  w=60u  l=3.41u  m=2
@@ -86,15 +86,17 @@ xsw2_qp   s1_ip   s2_qp   low_band  gnd  ppf_switch_2
 xsw2_in   s1_qp   s2_in   low_band  gnd  ppf_switch_2
 xsw2_qn   s1_in   s2_qn   low_band  gnd  ppf_switch_2
 
-* stage 3, 400 ohm, poles at 4.6 GHz and 1.3 GHz
+* stage 3, 400 ohm, poles at 6.1 GHz and 1.4 GHz: above the band's top in the
+* high band, since the extracted wiring and the slow corner pull it down (a
+* pole at 4.6 GHz left 0.8 dB of imbalance at 5 GHz, slow, extracted)
 xr3_ip    s2_ip   i_p     gnd  rppd  w=4u  l=5.95u
 xr3_qp    s2_qp   q_p     gnd  rppd  w=4u  l=5.95u
 xr3_in    s2_in   i_n     gnd  rppd  w=4u  l=5.95u
 xr3_qn    s2_qn   q_n     gnd  rppd  w=4u  l=5.95u
-xc3_ip    s2_qn   i_p     cap_cmim  w=8.5u  l=3.315u  m=2
-xc3_qp    s2_ip   q_p     cap_cmim  w=8.5u  l=3.315u  m=2
-xc3_in    s2_qp   i_n     cap_cmim  w=8.5u  l=3.315u  m=2
-xc3_qn    s2_in   q_n     cap_cmim  w=8.5u  l=3.315u  m=2
+xc3_ip    s2_qn   i_p     cap_cmim  w=6.4u  l=3.315u  m=2
+xc3_qp    s2_ip   q_p     cap_cmim  w=6.4u  l=3.315u  m=2
+xc3_in    s2_qp   i_n     cap_cmim  w=6.4u  l=3.315u  m=2
+xc3_qn    s2_in   q_n     cap_cmim  w=6.4u  l=3.315u  m=2
 xsw3_ip   s2_qn   i_p     low_band  gnd  ppf_switch_3
 xsw3_qp   s2_ip   q_p     low_band  gnd  ppf_switch_3
 xsw3_in   s2_qp   i_n     low_band  gnd  ppf_switch_3

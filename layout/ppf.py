@@ -30,7 +30,7 @@ import pya
 STAGES = [
     dict(r_l=2.06, cm=(60.0, 3.41), wc=125.0, ca=9.19, cb=18.435, nf=52, parts=2),
     dict(r_l=3.62, cm=(21.0, 3.42), wc=45.0, ca=9.255, cb=18.565, nf=19, parts=1),
-    dict(r_l=5.95, cm=(8.5, 3.315), wc=24.0, ca=6.035, cb=12.12, nf=7, parts=1),
+    dict(r_l=5.95, cm=(6.4, 3.315), wc=24.0, ca=6.035, cb=12.12, nf=7, parts=1),
 ]
 R_RETURN = 194.3            # 100 kohm of rppd 0.5u, drawn as strips in series
 R_TIE = (1.0, 3.62)         # w, l
