@@ -9,14 +9,16 @@ haute-quad lo: LO quadrature at the limiter outputs
 .param flo=2.4e9 plo=-6 band=1
 .param vlo={sqrt(8*100*1m*10**(plo/10))}
 
-* The LO starts abruptly. The high band forgets it within three periods. In
-* the low band the limiter inputs carry a transient that moved the phase error
-* by up to 0.1 degree after 18 periods at 0.3 GHz, so the low band settles 24
-* periods. The record begins a tenth of a period early so that the post script
-* always finds whole periods in it.
+* The LO starts abruptly. In the low band the limiter inputs carry a
+* transient that moved the phase error by up to 0.1 degree after 18 periods at
+* 0.3 GHz, so the low band settles 24 periods. The AC coupling of limiter
+* stage 2 (20 ns) leaves a slower tail: at 5 GHz on the slow corner a 3 ns
+* settle read 0.045 degree off the 9 ns one, and 27 ns moved it 0.010 degree
+* more, so no band settles less than 9 ns. The record begins a tenth of a
+* period early so that the post script always finds whole periods in it.
 .param periods=4 points=100
 .param cycles={band > 0.5 ? 3 : 24}
-.param settle={max(cycles/flo, 3n)}
+.param settle={max(cycles/flo, 9n)}
 .csparam tstep={1/(points*flo)}
 .csparam tstop={settle+periods/flo}
 .csparam tstart={settle-0.1/flo}

@@ -25,9 +25,16 @@ iiref   0        iref    dc 100u pwl(0 0 {tlate} 0 {tlate+10n} 100u)
 vband   band_src 0       dc {band*vdd} pwl(0 0 {tdelay} 0 {tdelay+tramp} {band*vdd})
 rband   band_src band    1k
 
-* LO from 100 ohm through the largest coupling capacitors, silent until tsignal
-vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 0)
-vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 180)
+* LO from 100 ohm through the largest coupling capacitors, silent until
+* tsignal, then rising as 1 - exp(-t/0.5 ns) (each side a sine less the same
+* sine damped at 2e9/s), full within 3 ns of the 8 ns window. An abrupt start
+* stopped every fast-corner run there with "timestep too small" on a stage 3
+* limiter HBT of the extracted core, whatever the step, method or iteration
+* limit.
+vlop    lop_src  lop_dmp dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 0)
+vlop2   lop_dmp  0       dc 0 sin(0 {-vlo/2} {flo} {tsignal} 2e9 0)
+vlon    lon_src  lon_dmp dc 0 sin(0 {vlo/2} {flo} {tsignal} 0 180)
+vlon2   lon_dmp  0       dc 0 sin(0 {-vlo/2} {flo} {tsignal} 2e9 180)
 rlop    lop_src  lop_ac  50
 rlon    lon_src  lon_ac  50
 clop    lop_ac   lop     1n

@@ -55,7 +55,7 @@ architecture's simulation budget.
      - phase_err_deg, amp_imb_db, lim_in_dc_min_v, lo_swing_v
      - Baseband at its common mode, LO at ``flo``, ``plo`` and ``band``.
        24 LO periods to settle in the low band, three in the high band (at
-       least 3 ns in both), then four whole periods at 100 points a period.
+       least 9 ns in both), then four whole periods at 100 points a period.
      - 5 s (1.5 GHz, high band) to 18 s (1.5 GHz, low band), typical
      - 0.5 min
    * - lo_core
@@ -108,10 +108,7 @@ drive bench and the crossing corners of section 6 are in
 crossings/haute_quad.toml, which CI does not run.
 
 signoff/lo_core.toml runs the lo_core bench once at each corner on the
-extracted core. Most of its CPU time goes to the 2,693 wiring capacitors of the
-extraction, since the same typical run without them took 16 s. Tripling the
-settling time to 15 ns moved its phase error by at most 0.002 degree on the
-schematic at the typical and fast corners (2026-12-22).
+extracted core. Its settle is checked in section 4.
 
 3. Measurement
 ==============
@@ -283,7 +280,7 @@ Table 3 lists the settles and the largest move of each figure.
      - Tripled
      - Largest move of a figure
    * - lo
-     - 24 periods (low band), 3 ns (high band)
+     - 24 periods (low band), 3 ns (high band), now at least 9 ns
      - ``--at cycles=72`` (low band), ``--at settle=9e-9`` (high band)
      - phase_err_deg 0.0096 degree and amp_imb_db 0.0081 dB (2.4 GHz,
        sample 5), lim_in_dc_min_v 0.5 mV, lo_swing_v 0.1 mV
@@ -310,6 +307,22 @@ signoff/haute_quad.toml p1db --corner typical --at vdd=3.3 --at temp=27`` with
 and without the tripled settle. The figures against settle that chose these
 values are in the design notes "LO bench settling in the low band", "Chain
 bench settling under mismatch" and "Compression steps drift after each edge".
+
+The three-stage limiter and the extracted core came after these runs. Its
+stage 2 is AC-coupled through 1 pF into 20 kohm, and the lo bench's high-band
+settle was checked again at the slow corner, 5 GHz and 0 dBm, on the extracted
+core with the filter of commit d0e503a: ``signoff sim signoff/haute_quad.toml
+lo --corner slow --samples 0 --at band=1 --at flo=5e9 --at plo=0 --at
+settle=3e-9,9e-9,2.7e-8`` gave 0.930, 0.885 and 0.895 degree and 0.029, 0.024
+and 0.020 dB. The 3 ns settle broke the rule by 0.045 degree, so the lo bench
+now settles at least 9 ns in either band, which tripling moves by 0.010 degree
+and 0.004 dB. In the low band at 1.5 GHz and 0 dBm on the same corner and tree,
+``--at band=0 --at flo=1.5e9 --at plo=0 --at cycles=24,72`` gave 0.768 and
+0.756 degree and 0.003 and 0.002 dB, within the rule. The lo_core bench of
+signoff/lo_core.toml, with its 5 ns settle, moved by at most 0.016 degree and
+0.005 dB with 15 ns at the three corners (``signoff sim signoff/lo_core.toml
+lo_core --corner slow,typical,fast --at settle=5e-9,1.5e-8``, same tree and
+date).
 
 The suppression of chain sample 2 breaks the rule by 0.002 dB. Its record
 with the tripled settle shows it at 47.980 dBc from 90 to 100 ns and rising by
@@ -378,6 +391,21 @@ doubles the chain's CPU time (126 to 138 s a run at 4 ps, 261 to 291 s at
 run either. With the earlier mixer of eight instances a Gm device, the same
 comparison with a 10 ns settle moved the feedthrough and suppression of two
 samples by at most 0.061 dB.
+
+The chain was halved once more on the extracted core of commit d0e503a:
+``signoff sim signoff/haute_quad.toml chain --corner typical --samples 5 --at
+maxstep=2e-12`` against samples 1 to 5 of the mismatch record of section 9,
+which run at 4 ps with the same seeds (2026-12-22). The wanted sideband moved
+by 0.001 dB and the supply current by less than 0.001 mA. The feedthrough
+moved by 0.139 dB in sample 2 (-56.4 dBc) and 0.117 dB in sample 5
+(-56.6 dBc), and by at most 0.060 dB in the three samples between -44.9 and
+-47.9 dBc. The suppression moved by 0.178 dB in sample 3 (54.1 dBc) and
+1.081 dB in sample 2 (82.4 dBc, the numerical floor), and by at most
+0.034 dB in the two samples near 43 and 45 dBc; the nominal run moved by
+0.048 dB at 57.2 dBc. The 4 ps step thus still breaks the rule, by figures
+10 dB and more inside their limits, and stays because 2 ps doubles the
+chain's CPU time, the largest part of make check. signoff/pending lists it
+as chain_time_step.
 
 6. Crossing corners
 ===================
@@ -685,3 +713,47 @@ the extracted core. The chain and p1db benches were not run on it. The design
 review's findings on the
 first cut give 1625 s on eight cores for the first cut's check on a clean
 clone, with each p1db run at 500 to 790 s against 191 to 255 s here.
+
+9. Mismatch record
+==================
+
+``make mismatch-record`` runs 30 fixed-seed mismatch samples of the chain at
+the typical corner (``signoff sim signoff/haute_quad.toml chain --corner
+typical --samples 30``) and tools/mismatch_record.py prints the mean, sigma
+and worst of the two mismatch rows over the samples, the mean and sigma taken
+over the figures in dBc as printed. CI does not run it. Table 9 gives the
+record before and after the changes of the design review's finding 19.
+
+.. list-table:: Table 9. Chain at the typical corner, 30 mismatch samples
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Run
+     - Suppression mean
+     - Suppression sigma
+     - Suppression worst
+     - Feedthrough mean
+     - Feedthrough worst
+   * - before: commit 39c7f8b, the first cut, schematic
+     - 48.88 dBc
+     - 5.83 dB
+     - 41.29 dBc
+     - -44.16 dBc (sigma 7.89 dB)
+     - -35.47 dBc
+   * - after: commit d0e503a, extracted lo_core
+     - 51.90 dBc
+     - 8.89 dB
+     - 41.01 dBc (sample 15)
+     - -49.45 dBc (sigma 4.88 dB)
+     - -41.18 dBc (sample 7)
+
+Both runs were made on 2026-12-22, the first in a worktree of commit 39c7f8b
+and the second as ``make mismatch-record`` on commit d0e503a after ``make
+layout``. The worst feedthrough moved by 5.7 dB and now meets the project's
+aim of -40 dBc in every sample. The worst suppression did not move: 41.0 dBc
+stays 4 dB short of the aim of 45 dBc, though 8 dB above the row's 33 dBc.
+The design notes "LO phase error under mismatch" and "Limiter offset and the
+quad's duty cycle" trace the suppression's tail to the limiters' LO phase error,
+whose largest part comes from the area, and so the capacitance, of each
+limiter npn13G2; a larger limiter would cut it at the cost of LO current and
+filter load, and it is not done here.

@@ -12,3 +12,5 @@ Table 1 gives the chain bench's sideband suppression at typical with every devic
 | stage 1 one device a side, stage 2 AC-coupled, 20 kohm feeds | 50.7 dBc | 43.2 dBc |
 
 The sample of 31.6 dBc read 31.7 dBc with a 60 ns settle as well, so it was not a settling effect.
+
+Stage 1 now has two Nx=1 devices a side, which halves its offset against one device, and a third, DC-coupled stage follows the AC-coupled stage 2 (note on the LO phase error under mismatch). Stage 2's offset reaches the quads through stage 3's gain, but stage 2 is already limiting, so it moves the duty cycle by its offset over the input slope of a limited waveform, not by a linear gain.

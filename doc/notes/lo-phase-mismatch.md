@@ -28,3 +28,7 @@ Table 2 gives the limiter variants, each with every device in mismatch over seed
 | one Nx=1 a side | one Nx=1 a side | 0.35 deg | 0.82 deg | 0.138 V |
 
 Stage 1 now has one Nx=1 device a side at 1 mA, and stage 2 four a side. The tails are Nx=1 units at 0.5 mA with rppd degeneration. An attempt with hv NMOS tails gave the same spread, but the whole-chain operating point then failed to converge at the slow corner, so the HBT tails were kept. A single device a side doubles the stage 1 offset, which then set the quad's duty cycle, so stage 2 was AC-coupled afterwards (note on the limiter offset and the quad's duty cycle).
+
+## The three-stage limiter
+
+The drawn filter loads and delays more than the schematic did, and with two stages the limiter no longer limited hard at 5 GHz on the slow corner, so its amplitude imbalance reached 0.70 dB. The limiter now has three stages: stage 1 with two Nx=1 devices a side, stage 2 AC-coupled with four a side, and stage 3 DC-coupled with four a side. Its phase spread is larger than that of the two-stage variants of Table 2: with every device in mismatch, the same deck gave 0.50 to 0.56 degree rms and at most 1.86 degrees over seeds 101 to 140, and with mismatch in the limiter alone the rms of stage 2's devices was 0.36 degree, the largest of the three stages. In the chain bench at typical over seeds 301 to 316 the suppression had a power mean of 48.3 dBc and a worst sample of 41.3 dBc. These runs were made on 2026-12-22 on drafts of commit 539fb34. The 30-sample record of the bench document (section 9) gives the chain's spread on the extracted core.

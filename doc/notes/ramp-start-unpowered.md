@@ -23,3 +23,21 @@ slow-corner ramp with the 100 ns ramp then finished in 153 s of CPU time,
 with the PTAT ratio at 1.023 and the largest Vce 1.358 V (run by hand in a copy
 of the signoff run folder of `signoff sim signoff/haute_quad.toml ramp
 --corner slow --at tramp=1e-7`, 2026-12-22).
+
+## The LO start at the fast corner
+
+With the ramps started unpowered, every fast-corner ramp (both ramp times,
+and at -40 C and 3.6 V) stopped at 35 us, the instant the LO starts, with
+"timestep too small" on xlo_core.x667, a stage 3 HBT of the Q limiter in the
+extracted core. Every node held a normal value at that instant. The same copy
+of the run folder failed in the same place with the step halved to 1 ns, with
+the signals moved 1.3 ns later, with the baseband step moved 2 ns after the
+LO start, with trapezoidal integration, and with 40 Newton iterations a step
+instead of 10. A truncation-error tolerance of 1, which cured the lo bench's
+stall at the fast corner, had not reached 35 us after 17 minutes and was
+stopped. The LO now rises as 1 - exp(-t / 0.5 ns) from the start, each side a
+sine in series with the same sine negated and damped at 2e9/s, and is within
+0.3 % of its full swing after 3 ns of the 8 ns window. The fast 100 ns ramp
+then finished both analyses in 129 s of CPU time each with the largest Vce
+1.364 V and the PTAT ratio 1.046 (copies of the run folder of `signoff sim
+signoff/haute_quad.toml ramp --corner fast --at tramp=1e-7`, 2026-12-22).
