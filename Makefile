@@ -5,12 +5,13 @@
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 KLAYOUT  ?= klayout
+PYTHON_EXE ?= $(PYTHON)
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test layout signoff cpu bench mismatch-record crossings drive-edge clean
+.PHONY: setup sim check test layout layout-png signoff cpu bench mismatch-record crossings drive-edge clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -44,6 +45,11 @@ layout: setup
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
 	$(SIGNOFF) extract -D reduced= signoff/lo_core.toml lo_core
 	$(PYTHON) tools/reduce_extraction.py build/extracted/lo_core.spice build/extracted/lo_core.reduced.spice
+
+# doc/lo_core_layout.png, a generated file that is committed, from the GDS
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/lo_core.gds \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/lo_core_layout.png 1400
 
 signoff:
 	@cat signoff/pending

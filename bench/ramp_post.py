@@ -36,8 +36,8 @@ def main():
         for label, name in (("iref after VCC", "ramp_late.raw"), ("iref before VCC", "ramp_early.raw")):
             plot = read_raw(run / name)
             time = plot["time"]
-            if time[-1] < tsignal + window * (1 - 1e-6):
-                raise MeasureError(f"{name} ends before the signal window")
+            if time[-1] < tsignal * (1 - 1e-9):
+                raise MeasureError(f"{name} ends before the signals would start")
             worst = scan(hbts, plot)
             delta_vbe = plot["xdut.xbias.xloops.ptat_hi"] - plot["xdut.xbias.xloops.ptat_lo"]
             ratio = ptat_ratio(time, delta_vbe, tsignal, celsius, PTAT_EMITTER_RATIO)
@@ -46,6 +46,14 @@ def main():
                       f"VR {rail:.4f} V before the signals",
                       f"vce_max_v = {worst.volts:.4f}",
                       f"ptat_ratio = {ratio:.4f}"]
+
+        # full signals from the powered operating point, the whole window
+        plot = read_raw(run / "ramp_signal.raw")
+        if plot["time"][-1] < (1e-9 + window) * (1 - 1e-6):
+            raise MeasureError("ramp_signal.raw ends before the signal window")
+        worst = scan(hbts, plot)
+        lines += [f"# full signals: {worst.volts:.3f} V on {worst.device} at {worst.time:.4g} s",
+                  f"vce_max_v = {worst.volts:.4f}"]
     except (OSError, KeyError, ValueError, RawError, MeasureError) as error:
         print(f"ramp_post: {error}", file=sys.stderr)
         return 1

@@ -75,11 +75,11 @@ architecture's simulation budget.
      - 191 s (typical)
      - 9 min
    * - ramp
-     - vce_max_v (three values), ptat_ratio (two values)
-     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, LO and baseband
-       sources present. Signals start at 35 us: LO at 2.4 GHz and 0 dBm,
-       baseband held at its peak, for 8 ns. 2 ns largest step.
-     - 128 s (typical, 10 us ramp)
+     - vce_max_v (four values), ptat_ratio (two values)
+     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 2 ns
+       largest step. Then, from the operating point, LO at 2.4 GHz and
+       0 dBm and baseband held at its peak, for 8 ns at a 4 ps step.
+     - 137 s (fast, 100 ns ramp)
      - 1 min
    * - stability
      - pm_deg, gm_db
@@ -150,20 +150,25 @@ start of the run to the end of the first compressed step.
 
 The ramp bench writes the expanded netlist with ``listing e`` and has
 measure/vce.py write a script that saves the collector and emitter net of every
-npn13G2 found there, so that no device can be left out. Three analyses follow,
-changed only by ``alter`` on the iref source:
+npn13G2 found there, so that no device can be left out. Four analyses follow,
+changed only by ``alter`` on the sources:
 
 1. the DC operating point with VCC up and iref missing,
-2. the ramp with iref switched on 1 us after VCC has settled,
-3. the ramp with iref flowing from 1 ns, before VCC starts to rise.
+2. the ramp with iref switched on 1 us after VCC has settled, to 35 us,
+3. the ramp with iref flowing from 1 ns, before VCC starts to rise, to 35 us,
+4. the full signals from the DC operating point of the powered circuit: the
+   LO rising with a 0.5 ns time constant from 1 ns and the baseband stepped
+   to its peak from 1 to 2 ns, over an 8 ns window at a 4 ps step.
 
 Both ramps start unpowered, with every node at 0 V (``uic``), since the
 operating point of a transient takes each source's dc value rather than its
-value at t = 0 (design note "Ramp bench started from a powered circuit").
+value at t = 0. The signals run from the operating point rather than at the
+end of a ramp, where the LO start stopped every fast-corner run (design note
+"Ramp bench started from a powered circuit").
 
 Each analysis prints the largest Vce of any npn13G2 over its whole record. Each
-ramp also prints ptat_ratio, the PTAT core's delta-Vbe just before the signals
-start, over (k T / q) ln 8.
+ramp also prints ptat_ratio, the PTAT core's delta-Vbe at its end, 35 us, over
+(k T / q) ln 8.
 
 3.5 Stability
 -------------

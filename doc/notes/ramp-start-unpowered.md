@@ -29,15 +29,27 @@ of the signoff run folder of `signoff sim signoff/haute_quad.toml ramp
 With the ramps started unpowered, every fast-corner ramp (both ramp times,
 and at -40 C and 3.6 V) stopped at 35 us, the instant the LO starts, with
 "timestep too small" on xlo_core.x667, a stage 3 HBT of the Q limiter in the
-extracted core. Every node held a normal value at that instant. The same copy
-of the run folder failed in the same place with the step halved to 1 ns, with
-the signals moved 1.3 ns later, with the baseband step moved 2 ns after the
-LO start, with trapezoidal integration, and with 40 Newton iterations a step
-instead of 10. A truncation-error tolerance of 1, which cured the lo bench's
-stall at the fast corner, had not reached 35 us after 17 minutes and was
-stopped. The LO now rises as 1 - exp(-t / 0.5 ns) from the start, each side a
-sine in series with the same sine negated and damped at 2e9/s, and is within
-0.3 % of its full swing after 3 ns of the 8 ns window. The fast 100 ns ramp
-then finished both analyses in 129 s of CPU time each with the largest Vce
-1.364 V and the PTAT ratio 1.046 (copies of the run folder of `signoff sim
-signoff/haute_quad.toml ramp --corner fast --at tramp=1e-7`, 2026-12-22).
+extracted core, while every node held a normal value. Copies of the run folder
+failed in the same way, a few nanoseconds into the signals, with the step
+halved to 1 ns, with the signals moved 1.3 ns later, with trapezoidal
+integration, with backward Euler for the signals, with 40 Newton iterations a
+step, with larger gmin, looser abstol and vntol, another pivoting threshold,
+the KLU solver, without rshunt, and with the LO rising over 0.5 ns or 5 ns
+instead of at once. With the baseband step alone the run finished; with the
+LO alone it failed. A truncation-error tolerance of 1 for the whole run had
+not reached 35 us after 17 minutes. The crossing run of commit aea689c had
+met the same stop at fast_slow_passives on the schematic of lo_core, on the
+PTAT core's HBTs.
+
+The ramps now end where the signals would start, and the signals run as a
+fourth analysis from the DC operating point of the powered circuit, which is
+the state that the ramps settle to (the startup row checks the PTAT core just
+before the signals), with the chain bench's 4 ps step: the LO rises with a
+0.5 ns time constant from 1 ns and the baseband steps to its peak from 1 to
+2 ns, in an 8 ns window. At the fast corner this run gave 1.364 V on
+xlo_core.x715, the same as the one ramp that had reached the end of its
+window by stopping at 34.99 us and resuming with other options (1.3642 V).
+All twelve ramp runs of the three locked corners, with the -40 C and 3.6 V
+pair, then finished (`signoff sim signoff/haute_quad.toml ramp --corner
+typical,slow,fast`, 2026-12-22), at 137 s of CPU time a run at the fast
+corner.
