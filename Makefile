@@ -41,9 +41,13 @@ test:
 
 # lo_core GDS from its klayout.db script, with the kit's PCells, then its
 # extraction and the reduced netlist that the benches simulate
+# The kit's PCell library writes its preprocessed modules under the temporary
+# folder by fixed names, so layouts built at once (the faults' copies) each
+# get a folder of their own.
 layout: setup
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
-	$(SIGNOFF) extract -D reduced= signoff/lo_core.toml lo_core
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
+	TMPDIR=$(CURDIR)/build/tmp $(SIGNOFF) extract -D reduced= signoff/lo_core.toml lo_core
 	$(PYTHON) tools/reduce_extraction.py build/extracted/lo_core.spice build/extracted/lo_core.reduced.spice
 
 # doc/lo_core_layout.png, a generated file that is committed, from the GDS

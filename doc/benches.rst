@@ -548,6 +548,69 @@ under the 60 mA of the supply-current row, which the specification gives at
 slow_fast_passives on the Q cell's Gm device, is the closest to the limit.
 The crossing CPU time was 3600 s over 52 runs.
 
+The crossings were run again on the extracted core: ``make crossings`` on
+2026-12-22 at commit a0eee3d, then the ramp bench alone at the four crossing
+corners (``signoff sim crossings/haute_quad.toml ramp --corner
+fast_slow_passives,fast_hot_low,slow_cold_high,slow_fast_passives``) and p1db
+at fast_hot_low at commit f2c0177, after the ramp's signals moved to their own
+run. Table 6b gives the worst value of each row per corner.
+
+.. list-table:: Table 6b. Crossing corners, extracted lo_core
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Row (bench)
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - phase margin / gain margin (stability)
+     - 76.7 degree / 29.2 dB
+     - 76.0 degree / 26.3 dB
+     - not measured: operating point failed
+     - 76.5 degree / 28.0 dB
+   * - vce_limit / startup (ramp)
+     - 1.357 V / 1.024
+     - 1.363 V / 1.045
+     - 1.411 V / 1.026
+     - 1.305 V / 1.044
+   * - LO phase, low / high band (lo)
+     - 0.729 / 0.891 degree
+     - 0.462 / 0.322 degree
+     - 0.611 / 0.386 degree
+     - 0.732 / 0.772 degree
+   * - LO amplitude, low / high band (lo)
+     - 0.003 / 0.024 dB
+     - 0.012 / 0.026 dB
+     - 0.006 / 0.015 dB
+     - 0.004 / 0.040 dB
+   * - wanted sideband, suppression (chain)
+     - -4.24 dBm, 52.0 dBc
+     - -3.96 dBm, 76.7 dBc
+     - -4.41 dBm, 89.3 dBc
+     - -4.00 dBm, 52.4 dBc
+   * - supply current (chain)
+     - 46.0 mA
+     - 62.6 mA
+     - 50.1 mA
+     - 56.4 mA
+   * - output_p1db / p1db_vce_limit (p1db)
+     - -1.43 dBm / 1.377 V
+     - -0.89 dBm / 1.400 V
+     - -1.50 dBm / 1.470 V
+     - -0.90 dBm / 1.382 V
+
+At slow_fast_passives the stability bench's operating point failed: the kit's
+HBT gave NaN in the PTAT core at the first Newton step and gmin and source
+stepping did not recover, the failure that the ramp bench met at the slow
+corner (design note "Ramp bench started from a powered circuit"). It is listed
+in signoff/pending. The supply current at fast_hot_low, 62.6 mA, is above the
+60 mA of the supply-current row, which the specification gives at 3.3 V and
+27 C only; crossings/run therefore left p1db out there, and it was run
+separately. In the make crossings run itself, the ramps at fast_hot_low and
+fast_slow_passives still stopped at the LO start, as at the locked fast
+corner; the figures above come from the later runs.
+
 7. Baseband drive range
 =======================
 

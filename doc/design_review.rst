@@ -44,15 +44,16 @@ Table 1 lists the thirteen findings of the first review.
      - serious
      - rppd tail resistors with no transistor, baseband common mode at 1.5 V.
      - function_corners, sideband_suppression and output_p1db at the slow
-       corner. The crossing runs are not run yet.
+       corner, and the chain and p1db runs at the crossing corners (bench
+       document, section 6).
    * - 3
      - Low-band switches barely conduct at the slow corner because of body
        effect at the filter common mode.
      - serious
      - Each switch sits between two capacitors whose inner plates return to
        ground through 100 kohm, so the gate sees the whole supply.
-     - lo_phase_low and lo_amplitude_low at the slow corner. The run of the
-       filter at the slow crossing is not run yet.
+     - lo_phase_low and lo_amplitude_low at the slow corner, and the lo runs
+       at the crossing corners (bench document, section 6).
    * - 4
      - Switch on-resistance in series with the low-band capacitors breaks the
        exact quadrature (2.4 degrees at 1.5 GHz for 20 ohm).
@@ -74,8 +75,8 @@ Table 1 lists the thirteen findings of the first review.
      - serious
      - Pass device sized at ff, 105 C and 3.0 V, stability rechecked with its
        gate capacitance.
-     - rail_phase_margin and rail_gain_margin. The run of the rail at the
-       fast-and-hot-at-low-supply crossing is not run yet.
+     - rail_phase_margin and rail_gain_margin, and the stability run at
+       fast_hot_low (bench document, section 6).
    * - 7
      - With iref missing or late, tails fed from iref lose current and the
        collectors rise (1.69 V on limiter stage 1).
