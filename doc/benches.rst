@@ -714,8 +714,21 @@ slow_fast_passives and 0.8 V peak.
 ===========
 
 ``make check`` ends with tools/cpu_table.py, which reads the CPU time from the
-run log of every run under build/signoff/ and fails when one is missing or
-cannot be read, and .ci/run prints the wall and CPU time of the whole check.
+run log of every ngspice run under build/signoff/ and fails when one is missing
+or cannot be read, and .ci/run prints the wall and CPU time of the whole check.
+The table tells a deck's log from the log of a nested sign-off (each planted
+fault's run, and the clean run it is compared with) by the command that signoff
+keeps beside it (run.log.cmd); the decks of a nested run are counted from their
+own logs under its folder, and a log whose command runs neither ngspice nor
+signoff fails the table. The clean-clone CI of commit 7d61f69 failed at this
+step, when the table still took the fault runs' logs for deck logs; its make
+check took 1145 s of wall time and 7452 s of user CPU time on eight cores
+(124.2 CPU-minutes) with both faults, and the table itself was not printed.
+A ``signoff run signoff/haute_quad.toml --only faults`` on 2026-12-22 (the
+working tree of 7d61f69 with the table's fix) took 2173 s for the faults check
+alone, since without the rest of the run its clean comparison ran every row
+again; each fault reran the 18 runs of lo_phase_high, 475 s of CPU time for
+ppf_stage2_rotation and 633 s for q_output_wires.
 Table 8 sums the table of ``make check`` on 2026-12-22 at commit 6da0fed. That
 check ran on three cores (``taskset -c 5-7``) of a machine that other jobs kept
 busy, with the load average between 6 and 10, so the times are those of a

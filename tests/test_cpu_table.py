@@ -12,6 +12,16 @@ from pathlib import Path
 from tools.cpu_table import TableError, collect, main, run_seconds
 
 CASE = Path(__file__).parent / "cases" / "cpu_run.log"
+DECK_COMMAND = "cd {folder} && stdbuf -oL ngspice -b {folder}/run.sp\n"
+NESTED_COMMAND = ("cd /var/tmp/copy/main && /opt/signoff/bin/signoff run signoff/haute_quad.toml"
+                  " --only =spec --out {folder}/run -j 4 --seed 0 --items=lo_phase_high\n")
+NESTED_LOG = "SIGNOFF FAIL haute_quad (not signed off): 0 passed; failed: spec\n"
+
+
+def write_run(folder, log_text, command):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(log_text)
+    (folder / "run.log.cmd").write_text(command.format(folder=folder))
 
 
 class CpuTable(unittest.TestCase):
@@ -19,8 +29,7 @@ class CpuTable(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
         for run in ("chain/typical", "chain/slow", "lo/fast_band_1"):
-            (self.folder / run).mkdir(parents=True)
-            shutil.copy(CASE, self.folder / run / "run.log")
+            write_run(self.folder / run, CASE.read_text(), DECK_COMMAND)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -52,6 +61,44 @@ class CpuTable(unittest.TestCase):
             log.write_text(CASE.read_text().replace("ngspice cpu time 118.25 s", garbled))
             with self.assertRaises(TableError):
                 collect([self.folder])
+
+    def test_nested_signoff_counts_its_decks_only(self):
+        fault = self.folder / "faults/ppf_stage2_rotation"
+        write_run(fault, NESTED_LOG, NESTED_COMMAND)
+        write_run(fault / "run/spec/lo/typical_band_1", CASE.read_text(), DECK_COMMAND)
+        nested = []
+        runs = collect([self.folder], nested)
+        self.assertEqual(len(runs), 4)
+        self.assertEqual(nested, [str(fault)])
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(main([str(self.folder)]), 0)
+        self.assertIn("473.0 s", output.getvalue())
+        self.assertIn("nested sign-off", output.getvalue())
+
+    def test_deck_of_a_nested_signoff_without_time_fails(self):
+        fault = self.folder / "faults/q_output_wires"
+        write_run(fault, NESTED_LOG, NESTED_COMMAND)
+        write_run(fault / "run/spec/lo/slow_band_1", NESTED_LOG, DECK_COMMAND)
+        with self.assertRaises(TableError):
+            collect([self.folder])
+
+    def test_log_without_or_with_an_unknown_command_fails(self):
+        command = self.folder / "chain/slow/run.log.cmd"
+        command.write_text("cd /tmp && xyce run.sp\n")
+        with self.assertRaises(TableError):
+            collect([self.folder])
+        command.unlink()
+        with self.assertRaises(TableError):
+            collect([self.folder])
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(main([str(self.folder)]), 1)
+
+    def test_folder_of_nested_runs_only_fails(self):
+        only = self.folder / "only_nested"
+        write_run(only / "faults/clean-spec", NESTED_LOG, NESTED_COMMAND)
+        with self.assertRaises(TableError):
+            collect([only])
 
     def test_folder_without_runs_fails(self):
         empty = self.folder / "empty"

@@ -2,7 +2,16 @@
 # ----------------------------------------------------------------------------
 # cpu_table.py    CPU time of every simulation run
 # ----------------------------------------------------------------------------
-"""Table of the ngspice CPU time of each run folder, from its run.log."""
+"""Table of the ngspice CPU time of each run folder, from its run.log.
+
+signoff keeps beside each log the command that wrote it (run.log.cmd). A log
+whose command runs ngspice is a deck's and must hold a CPU time. A log whose
+command is 'signoff run' is a nested sign-off (a planted fault's run, or the
+clean run it is compared with): its decks write their own logs under its
+--out folder, which this table counts, so the nested log itself holds no CPU
+time and is listed apart. A log with no command file, or with any other
+command, fails the table.
+"""
 
 import argparse
 import re
@@ -10,6 +19,8 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^ngspice cpu time (\S+) s\s*$")
+NGSPICE = re.compile(r"(^|[\s/])ngspice\s")
+SIGNOFF = re.compile(r"(^|[\s/])signoff run\s")
 
 
 class TableError(ValueError):
@@ -35,17 +46,40 @@ def run_seconds(log):
     return seconds
 
 
-def collect(folders):
-    """(run, seconds) for every run.log under the folders, in path order."""
+def log_kind(log):
+    """'deck' for an ngspice run's log, 'signoff' for a nested sign-off's."""
+    command = Path(str(log) + ".cmd")
+    if not command.is_file():
+        raise TableError(f"{log}: no command file {command.name}")
+    text = command.read_text(errors="replace")
+    if NGSPICE.search(text):
+        return "deck"
+    if SIGNOFF.search(text):
+        return "signoff"
+    raise TableError(f"{log}: {command.name} runs neither ngspice nor signoff")
+
+
+def collect(folders, nested=None):
+    """(run, seconds) for every deck's run.log under the folders, in path order.
+
+    The folders of nested sign-off runs are appended to the list nested when
+    one is given.
+    """
     runs = []
     for folder in folders:
         folder = Path(folder)
         if not folder.is_dir():
             raise TableError(f"{folder}: no such folder")
         logs = sorted(folder.rglob("run.log"))
-        if not logs:
-            raise TableError(f"{folder}: no run log")
-        runs += [(str(log.parent), run_seconds(log)) for log in logs]
+        decks = []
+        for log in logs:
+            if log_kind(log) == "deck":
+                decks.append((str(log.parent), run_seconds(log)))
+            elif nested is not None:
+                nested.append(str(log.parent))
+        if not decks:
+            raise TableError(f"{folder}: no deck's run log")
+        runs += decks
     return runs
 
 
@@ -53,8 +87,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time of the runs under sign-off folders")
     parser.add_argument("folders", nargs="+", help="folders such as build/signoff/haute_quad")
     arguments = parser.parse_args(argv)
+    nested = []
     try:
-        runs = collect(arguments.folders)
+        runs = collect(arguments.folders, nested)
     except (OSError, TableError) as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
@@ -62,6 +97,8 @@ def main(argv=None):
     width = max(len(run) for run, _ in runs)
     for run, seconds in runs:
         print(f"{run:<{width}}  {seconds:9.1f} s")
+    for run in nested:
+        print(f"{run:<{width}}  nested sign-off; its decks are counted above")
     total = sum(seconds for _, seconds in runs)
     print(f"{'total, ' + str(len(runs)) + ' runs':<{width}}  {total:9.1f} s  ({total / 60:.1f} CPU-minutes)")
     return 0
