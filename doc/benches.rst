@@ -729,10 +729,10 @@ working tree of 7d61f69 with the table's fix) took 2173 s for the faults check
 alone, since without the rest of the run its clean comparison ran every row
 again; each fault reran the 18 runs of lo_phase_high, 475 s of CPU time for
 ppf_stage2_rotation and 633 s for q_output_wires.
-Table 8 sums the table of ``make check`` on 2026-12-22 at commit 6da0fed. That
-check ran on three cores (``taskset -c 5-7``) of a machine that other jobs kept
-busy, with the load average between 6 and 10, so the times are those of a
-shared machine and not of CI's eight cores.
+Table 8 sums the table that ``make check`` printed in the clean-clone CI of
+commit 0000ac7 on 2026-12-22 (``HOME=$(mktemp -d) bash .ci/run`` on a fresh
+clone, eight cores, with other jobs on the machine keeping the load average
+near 5), with every row on the extracted lo_core and both faults run.
 
 .. list-table:: Table 8. CPU time of make check
    :header-rows: 1
@@ -745,47 +745,65 @@ shared machine and not of CI's eight cores.
      - Largest run
    * - chain
      - 18
-     - 2725 s (45.4 min)
-     - 123 s
-     - 182 s
+     - 3164 s (52.7 min)
+     - 155 s
+     - 197 s
    * - lo
      - 66
-     - 816 s (13.6 min)
-     - 5 s
-     - 23 s
+     - 1826 s (30.4 min)
+     - 15 s
+     - 55 s
    * - p1db
      - 4
-     - 874 s (14.6 min)
-     - 191 s
-     - 255 s
+     - 1105 s (18.4 min)
+     - 230 s
+     - 325 s
    * - ramp
      - 8
-     - 1018 s (17.0 min)
-     - 121 s
-     - 138 s
+     - 998 s (16.6 min)
+     - 114 s
+     - 134 s
    * - stability
      - 3
-     - 71 s (1.2 min)
-     - 19 s
-     - 27 s
+     - 172 s (2.9 min)
+     - 20 s
+     - 128 s
    * - noise
      - 1
      - 3 s
      - 3 s
      - 3 s
+   * - lo_core (signoff/lo_core.toml)
+     - 3
+     - 23 s
+     - 7 s
+     - 8 s
+   * - fault ppf_stage2_rotation (lo)
+     - 18
+     - 353 s (5.9 min)
+     - 10 s
+     - 32 s
+   * - fault q_output_wires (lo)
+     - 18
+     - 493 s (8.2 min)
+     - 17 s
+     - 42 s
    * - total
-     - 100
-     - 5507 s (91.8 min)
+     - 139
+     - 8137 s (135.6 min)
      -
      -
 
-The whole check took 1907 s of wall time and 5522 s of user CPU time on the
-three cores, the Python tests and signoff's own work included. The chain is
-half of the CPU time, and within each chain run the 90 ns settle is about three
-quarters of the simulated time. A run's user time on this machine rises when
-more runs share it, so the same check on CI's eight cores is expected to take
-more CPU time than the 91.8 min here. After the merge of the extracted
-lo_core (commit 128ae1d), single typical runs took 18 s for stability, 18 s for
+The whole check took 1264 s of wall time and 8227 s of user CPU time
+(137.1 CPU-minutes), the Python tests, the layout, the extraction and
+signoff's own work included, within the 25 minutes and 180 CPU-minutes that
+CI allows on eight cores. The chain is 39 % of the CPU time; each fault reruns
+the 18 runs of lo_phase_high, about 6 to 8 CPU-minutes. The largest stability
+run, 128 s at the slow corner, is the one whose nine operating points each
+failed gmin and source stepping and converged only through ngspice's transient
+fallback (its run log; signoff notes it). The earlier table of commit 6da0fed,
+on the schematic core and three shared cores, summed 5507 s over 100 runs.
+After the merge of the extracted lo_core (commit 128ae1d), single typical runs took 18 s for stability, 18 s for
 lo at 0.3 GHz in the low band (14 s on the schematic) and 40 s for the lo_core
 bench, and the drive run at the fast corner 33 s (10 s on the schematic).
 The ramp run with the 100 ns ramp took 352 s against 123 s on the
