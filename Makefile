@@ -11,7 +11,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test layout layout-png signoff cpu bench mismatch-record crossings drive-edge clean
+.PHONY: setup sim check test layout layout-png signoff cpu bench mismatch-record crossings drive-edge flow model clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -20,21 +20,33 @@ setup:
 
 # ---- main job ---------------------------------------------------------------
 
-sim: setup
+sim: setup model
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0
 
 # one bench at one corner while designing: make bench BENCH=lo CORNER=slow
-bench: setup
+bench: setup model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # 30 fixed-seed mismatch samples of the chain at typical, outside CI
-mismatch-record: setup
+mismatch-record: setup model
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 30
 	$(PYTHON) tools/mismatch_record.py build/signoff/haute_quad.sim.chain/spec/values.csv
 
+# ---- Verilog-A model ----------------------------------------------------------
+
+OPENVAF ?= openvaf
+
+# The configuration loads the compiled model into every simulation, so each
+# target that simulates builds it first.
+model: build/model/haute_quad.osdi
+
+build/model/haute_quad.osdi: model/haute_quad.va
+	mkdir -p build/model
+	$(OPENVAF) model/haute_quad.va -o $@
+
 # ---- tests and sign-off -------------------------------------------------------
 
-check: setup test layout signoff cpu
+check: setup test model layout signoff cpu
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -65,6 +77,12 @@ signoff:
 # CPU time of every run that the sign-off left
 cpu:
 	$(PYTHON) tools/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
+# ---- trim register ------------------------------------------------------------
+
+# the kit's stock OpenROAD flow on the trim register, into build/flow/trim_reg
+flow: setup
+	flow/trim_reg/run
 
 # ---- records outside CI -------------------------------------------------------
 

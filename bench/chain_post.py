@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.deck import numbers
 from measure.levels import average
+from measure.modulator import counter_im3
 from measure.raw import RawError, read_raw
 from measure.spectrum import sidebands
 from measure.tone import MeasureError
@@ -22,6 +23,7 @@ def main():
         plot = read_raw(run / "chain.raw")
         time = plot["time"]
         result = sidebands(time, plot["rfload"], f_lo, f_bb, settle, periods=int(periods))
+        cim3 = counter_im3(time, plot["rfload"], f_lo, f_bb, settle, periods=int(periods))
 
         # supply current over the same window
         icc = average(time, -plot["vvcc#branch"], settle, settle + periods / f_bb)
@@ -32,6 +34,7 @@ def main():
     print(f"wanted_dbm = {result.wanted_dbm:.3f}")
     print(f"ssb_dbc = {result.ssb_dbc:.3f}")
     print(f"lo_ft_dbc = {result.lo_ft_dbc:.3f}")
+    print(f"cim3_dbc = {cim3:.3f}")
     print(f"icc_ma = {icc * 1e3:.3f}")
     return 0
 

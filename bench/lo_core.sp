@@ -52,7 +52,8 @@ rbbip   bb_src   bbip    50
 rbbin   bb_src   bbin    50
 rbbqp   bb_src   bbqp    50
 rbbqn   bb_src   bbqn    50
-xmix    vr 0 vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn mix_p mix_n mixer
+xmix    vr 0 vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn mix_p mix_n
++       coll_ip coll_in coll_qp coll_qn mixer
 
 * quad input wiring, as in the top level
 xw_lo_ip lo_ip   0       cparasitic c=15f

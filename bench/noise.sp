@@ -4,6 +4,7 @@ haute-quad noise: output noise floor with the switching quads held
 * ----------------------------------------------------------------------------
 
 .include circuit/haute_quad.sp
+.include bench/trim_register.sp
 
 * ngspice has no periodic noise analysis, so the figure is an estimate from
 * .noise with both quads held in one state. Baseband-side noise at 20 MHz is
@@ -52,7 +53,16 @@ rbbqn   bbqn_src bbqn     50
 crf     rfout    rfload   100p
 rload   rfload   0        50
 
-xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
+* vdd_logic, and the trim register holding its reset code
+vvddl   vddl     0       {vdd_logic}
+xreg    0 en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++       en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++       trim_register vlogic={vdd_logic}
+
+xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout vddl
++ en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++ en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++ haute_quad
 
 * ---- analysis ---------------------------------------------------------------
 

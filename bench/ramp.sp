@@ -4,6 +4,7 @@ haute-quad ramp: supply ramp-up with the bias current in both orders, then full 
 * ----------------------------------------------------------------------------
 
 .include circuit/haute_quad.sp
+.include bench/trim_register.sp
 
 * timing
 .param tramp=10u
@@ -25,6 +26,7 @@ haute-quad ramp: supply ramp-up with the bias current in both orders, then full 
 
 * the same levels for the alters of the signal run
 .csparam vdd_v={vdd}
+.csparam vlogic_v={vdd_logic}
 .csparam band_v={band*vdd}
 .csparam lo_v={vlo/2}
 .csparam lo_neg={-vlo/2}
@@ -64,7 +66,16 @@ rbbqn   bbqn_src bbqn    50
 crf     rfout    rfload  100p
 rload   rfload   0       50
 
-xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout haute_quad
+* vdd_logic ramps with VCC, and the trim register holds its reset code
+vvddl   vddl     0       dc {vdd_logic} pwl(0 0 {tdelay} 0 {tdelay+tramp} {vdd_logic})
+xreg    0 en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++       en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++       trim_register vlogic={vdd_logic}
+
+xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout vddl
++ en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++ en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++ haute_quad
 
 .control
 set num_threads=1
@@ -105,9 +116,10 @@ alter @iiref[pwl] = [ 0 0 1n 0 11n 100u ]
 source scan_tran.sp
 write ramp_early.raw
 
-* full signals from the operating point: supply, band and iref held, the LO
+* full signals from the operating point: supplies, band and iref held, the LO
 * and the baseband step starting at 1 ns
 alter @vvcc[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
+alter @vvddl[pwl] = [ 0 $&vlogic_v 1 $&vlogic_v ]
 alter @vband[pwl] = [ 0 $&band_v 1 $&band_v ]
 alter @iiref[dc] = 100u
 alter @iiref[pwl] = [ 0 100u 1 100u ]

@@ -9,6 +9,8 @@ haute-quad stability: every feedback loop by double injection, real load
 .include circuit/lo_core.sp
 .include circuit/mixer.sp
 .include circuit/balun.sp
+.include circuit/trim_dac.sp
+.include bench/trim_register.sp
 
 * ---- supply, bias current and band ------------------------------------------
 
@@ -39,7 +41,7 @@ rload     rfload    0         50
 
 * ---- bias and rail, each loop opened --------------------------------------
 
-xbias     vcc 0 iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
+xbias     vcc 0 iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal ib_trim
 +         pgate_drive pgate vcm_tap vcm_base bias_loop
 xloop     vcc 0 vref ib_rail vr fb_out fb_in rail_loop
 
@@ -57,8 +59,16 @@ ip_ptat   0         pgate     dc 0 ac 0
 
 xlo_buffer vr 0 lop lon ib_buf lo_p lo_n lo_buffer
 xlo_core   vr 0 vcc band ib_limi ib_limq lo_p lo_n lo_ip lo_in lo_qp lo_qn lo_core
-xmixer     vr 0 vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn mix_p mix_n mixer
+xmixer     vr 0 vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn mix_p mix_n
++          coll_ip coll_in coll_qp coll_qn mixer
 xbalun     vcc vr 0 ib_bal mix_p mix_n rfout balun
+xtrim_dac  0 ib_trim coll_ip coll_in coll_qp coll_qn
++          en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++          en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++          trim_dac
+xreg       0 en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
++          en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4
++          trim_register vlogic={vdd_logic}
 
 xw_lo_p   lo_p      0         cparasitic c=20f
 xw_lo_n   lo_n      0         cparasitic c=20f
@@ -73,7 +83,7 @@ xw_mix_n  mix_n     0         cparasitic c=15f
 
 iiref_idle 0        iref_idle dc 100u
 xbias_idle vcc 0 iref_idle vref_idle vcm_idle ib_rail_idle ib_buf_idle
-+         ib_limi_idle ib_limq_idle ib_bal_idle bias
++         ib_limi_idle ib_limq_idle ib_bal_idle ib_trim_idle bias
 xloop_idle vcc 0 vref_idle ib_rail_idle vr_idle fb_idle_out fb_idle_in rail_loop
 
 vp_idle   fb_idle_in fb_idle_out dc 0 ac 0

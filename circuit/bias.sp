@@ -6,7 +6,7 @@
 * PTAT core between the mirror's drive node and its gate line, and the vcm
 * regulator between its divider tap and the transistor's base. The bias cell
 * ties both pairs.
-.subckt bias_loop vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
+.subckt bias_loop vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal ib_trim
 + pgate_drive pgate vcm_tap vcm_base
 
 * ---- PTAT core --------------------------------------------------------------
@@ -121,6 +121,10 @@ xmc_rref   rail_gate  pcasc      mid_rref   vcc        sg13_hv_pmos  w=10u    l=
 xmp_rout   mid_rout   rail_gate  vcc        vcc        sg13_hv_pmos  w=10u    l=2u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 xmc_rout   ib_rail    pcasc      mid_rout   vcc        sg13_hv_pmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 
+* trim DAC reference, 12 uA PTAT, so that its unit follows delta-Vbe over rppd
+xmp_trim   mid_trim   pgate      vcc        vcc        sg13_hv_pmos  w=6u     l=2u    ng=1   as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
+xmc_trim   ib_trim    pcasc      mid_trim   vcc        sg13_hv_pmos  w=6u     l=1u    ng=1   as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
+
 * ---- rail reference ---------------------------------------------------------
 
 * 20 uA PTAT
@@ -159,10 +163,11 @@ xw_buf     ib_buf     gnd                              cparasitic    c=20f
 xw_limi    ib_limi    gnd                              cparasitic    c=20f
 xw_limq    ib_limq    gnd                              cparasitic    c=20f
 xw_bal     ib_bal     gnd                              cparasitic    c=20f
+xw_trim    ib_trim    gnd                              cparasitic    c=20f
 
 .ends bias_loop
 
-.subckt bias vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
-xloops     vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal
+.subckt bias vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal ib_trim
+xloops     vcc gnd iref vref vcm ib_rail ib_buf ib_limi ib_limq ib_bal ib_trim
 + pgate pgate vcm_base vcm_base bias_loop
 .ends bias

@@ -4,7 +4,7 @@
 
 * ---- one Gilbert cell -------------------------------------------------------
 
-.subckt mixer_cell vr gnd vcm bbp bbn lop lon out_p out_n
+.subckt mixer_cell vr gnd vcm bbp bbn lop lon out_p out_n coll_p coll_n
 
 * 5 kohm to vcm
 xrbias_p  bbp     vcm     gnd  rppd  w=1u  l=19.075u
@@ -81,10 +81,11 @@ xw_emit_n emit_n  gnd     cparasitic  c=10f
 
 * ---- both cells on one pair of loads ----------------------------------------
 
-.subckt mixer vr gnd vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn out_p out_n
+.subckt mixer vr gnd vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn out_p out_n coll_ip coll_in coll_qp coll_qn
 
-xcell_i   vr  gnd  vcm  bbip  bbin  lo_ip  lo_in  out_p  out_n  mixer_cell
-xcell_q   vr  gnd  vcm  bbqp  bbqn  lo_qp  lo_qn  out_p  out_n  mixer_cell
+* the Gm collectors are ports for the trim DAC
+xcell_i   vr  gnd  vcm  bbip  bbin  lo_ip  lo_in  out_p  out_n  coll_ip  coll_in  mixer_cell
+xcell_q   vr  gnd  vcm  bbqp  bbqn  lo_qp  lo_qn  out_p  out_n  coll_qp  coll_qn  mixer_cell
 
 * 100 ohm shared loads
 xrload_p  vr      out_p   gnd  rppd  w=4u  l=1.271u

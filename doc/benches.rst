@@ -26,6 +26,12 @@ The stimuli are the same in every bench unless its section says otherwise.
 - 100 uA into the iref pin from a current source.
 - The band pin at ``band * vdd`` through 1 kohm.
 - rfout into 50 ohm through an external 100 pF capacitor.
+- vddl at ``{vdd_logic}``, and the trim register in its reset code, so that
+  each of its twenty enables is held at ground through 2.2 kohm. That is the
+  slope of the Q fall delay of sg13g2_dfrbp_1 between 108 and 180 fF in the
+  kit's typical Liberty (1.20 V, 25 C). The chain bench takes signed codes
+  ``trim_i`` and ``trim_q`` (0 by default), which drive the set enables to
+  vdd_logic through the same resistance (bench/trim_register.sp).
 
 2. Benches
 ==========
@@ -99,6 +105,21 @@ architecture's simulation budget.
        ``bbpeak`` around ``bbcm`` and the Q pair at ``bbcm``, 3 ns to settle
        and four LO periods.
      - 10 s
+     -
+   * - trim_dac
+     - range_ua, step_min_ua, step_max_ua
+     - The bias block and the four trim arrays, each output held at 1.63 V
+       (the Gm collectors sit at 1.60 to 1.66 V over the corners). One DC
+       operating point for each of the 32 codes, all four arrays at once.
+     - 9 to 13 s
+     -
+   * - trim_por
+     - por_width_ns, and each case
+     - Three copies of trim_por from an unpowered start: vddl ramped to
+       ``vdd_logic`` in 1 us and in 1 ms, and ramped in 1 us, then dipped to
+       0.5 V in 1 us at 50 us, held 10 us and raised in 1 us. 1.1 ms with a
+       50 ns largest step.
+     - 7 to 9 s
      -
 
 In CI the configuration runs each bench but drive at the three corners, the
@@ -261,6 +282,91 @@ npn13G2 of the expanded netlist with measure/vce.py over the whole run, the LO
 start included. A tone passes through every level below its crest, and the
 largest Vce is not monotonic in the peak, so a range is checked at every peak
 up to its largest.
+
+3.8 Trim DAC
+------------
+
+Each output of trim_dac is held by a voltage source, whose current is the
+array's sink current. The bench writes the four currents of every code to a
+table, and trim_dac_post.py (measure/trim.py) prints the least span of the
+four arrays from code 0 to 31 as range_ua, and the smallest and largest change
+between adjacent codes over all four as step_min_ua and step_max_ua. The log
+also holds each array's current at code 0, which is switch leakage.
+
+Table 2a gives the figures of ``signoff sim signoff/haute_quad.toml trim_dac
+--corner typical,slow,fast`` on 2026-12-22. The unit follows the PTAT core
+current, so it moves with temperature and rppd sheet resistance as the Gm
+offset does (design note "Trim DAC unit against the step and range rows").
+
+.. list-table:: Table 2a. Trim DAC figures
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - range_ua (at least 40)
+     - 46.878
+     - 33.213, missed
+     - 64.755
+   * - step_min_ua (at least 1.05)
+     - 1.5054
+     - 1.0671
+     - 2.0767
+   * - step_max_ua (at most 1.95)
+     - 1.5228
+     - 1.0782
+     - 2.1058, missed
+   * - current at code 0
+     - 7 nA
+     - 4 nA
+     - 306 nA
+
+3.9 Power-on reset
+------------------
+
+The register's flip-flops are taken to hold a state from 0.7 V of vddl up,
+the level below which the power-on reset must act again. The width of a reset
+pulse is the time from the last rise of vddl through 0.7 V to the rise of
+por_n through half of vddl. trim_por_post.py prints it for each case
+(por_width_1us_ns, por_width_1ms_ns, por_width_dip_ns) and the least of the
+three as por_width_ns. It also prints vddl where por_n rises on the 1 ms ramp
+(por_release_v) and where it falls in the dip (por_assert_v). Each output is
+loaded by the two gates of input A of sg13g2_and2_1, the gate that combines
+por_n with trim_rstn, which is high throughout.
+
+Table 2b gives the figures of ``signoff sim signoff/haute_quad.toml trim_por
+--corner typical,slow,fast`` on 2026-12-22.
+
+.. list-table:: Table 2b. Power-on reset figures
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - por_width_1us_ns
+     - 1665.4
+     - 1910.0
+     - 1663.9
+   * - por_width_1ms_ns
+     - 175058
+     - 247942
+     - 99851
+   * - por_width_dip_ns
+     - 1829.4
+     - 2137.7
+     - 1791.6
+   * - por_release_v
+     - 0.910
+     - 0.968
+     - 0.832
+   * - por_assert_v
+     - 0.654
+     - 0.748
+     - 0.531
 
 4. Settling
 ===========
@@ -856,3 +962,92 @@ quad's duty cycle" trace the suppression's tail to the limiters' LO phase error,
 whose largest part comes from the area, and so the capacitance, of each
 limiter npn13G2; a larger limiter would cut it at the cost of LO current and
 filter load, and it is not done here.
+
+10. Model bench
+===============
+
+The model bench is a command bench (bench/model/run.py) that lists the leaf
+cells and the trim DAC, and simulates them through the header and netlist that
+signoff gives at each corner. Its transistor decks are derived from
+bench/chain.sp when the bench runs, so that they follow the top level's pins,
+and every run writes its deck, log and raw file in a folder of its own under
+the bench's run folder. The bench exits non-zero when a run fails or a figure
+cannot be measured.
+
+Table 10 lists the runs of one corner.
+
+.. list-table:: Table 10. Runs of the model bench at one corner
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Run
+     - Stimulus
+     - Gives
+   * - chain
+     - bench/chain.sp as it stands to the end of its window, then the tones
+       faded out and the band point at 2.4 GHz (windows 0 to 3) with the Gm
+       collector currents saved
+     - chain ssb_dbc and wanted_dbm, LO quadrature, zt, Gm curve, carrier
+       offsets and output saturation at 2.4 GHz
+   * - six band points
+     - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 3.0 and
+       5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of 1/50
+       of an LO period
+     - LO quadrature and zt at each point
+   * - model, low and high band
+     - the model under the chain's stimulus at 7 and 8 LO frequencies
+       (multiples of 20 MHz), 30 ns of settle and three baseband periods at
+       a 1 ps step
+     - wanted sideband at each frequency, suppression at 2.4 GHz
+
+flat_low_db and flat_high_db are the largest less the smallest wanted-sideband
+level of each band. ssb_agree_db is the magnitude of the model's suppression at
+2.4 GHz less the chain's. The model's parameters and their derivation are in
+the model document.
+
+Table 11 gives the figures and CPU time of ``signoff sim
+signoff/haute_quad.toml model --corner CORNER`` on 2026-12-22 on the working
+tree with the trim DAC, the model on the schematic blocks and the extracted
+lo_core. The CPU time is the sum of the runs' ngspice times.
+
+.. list-table:: Table 11. Model bench figures
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - flat_low_db
+     - flat_high_db
+     - chain ssb_dbc
+     - model ssb_dbc
+     - ssb_agree_db
+     - CPU time
+   * - typical
+     - 0.083
+     - 1.097
+     - 57.19
+     - 57.34
+     - 0.151
+     - 197 s chain, 55 s band points, 10 s model
+   * - slow
+     - 0.094
+     - 1.179
+     - 51.97
+     - 52.49
+     - 0.524
+     - 258 s chain, 90 s band points, 10 s model
+   * - fast
+     - 0.076
+     - 1.055
+     - 78.26
+     - 76.24
+     - 2.021
+     - 225 s chain, 92 s band points, 9 s model
+
+The fast row is a whole bench run of the final model. The typical and slow rows
+take the transistor runs of whole bench runs made before the model dropped the
+limiter amplitude (design note "Model quadrature and the limiter amplitude")
+and repeat only the parameter extraction and the model runs on them. The bench
+takes 350 s of CPU time at slow, above the 300 s it was planned for, because
+the chain run alone takes 258 s there. With the mixer output loaded by 1 pF
+(the planted fault) a whole bench run at typical gave flat_high_db of 4.344
+against 1.093 without it, and flat_low_db of 1.939.

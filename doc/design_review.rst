@@ -246,3 +246,67 @@ findings with their fixes.
      - The pin table states the baseband common-mode and peak ranges over
        which the 1.5 V limit holds.
      - make drive-edge, recorded in the bench document
+
+5. Review of the feedthrough trim plan
+======================================
+
+The feedthrough trim was added to the plan after the first cut and reviewed in
+the same way before it was built. Table 4 lists its five findings. The review
+found the rest of the trim plan sound: the Gm current mismatch dominates the
+feedthrough, two sinks in quadrature reach any phase, three phasor
+measurements find the null, and 20 fF on a Gm collector node leaves its pole
+above 50 GHz.
+
+.. list-table:: Table 4. Review of the feedthrough trim plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The plan took the Gm pair's signal current from the degeneration
+       resistor alone (0.31 mA). The rppd tails carry signal too, so the
+       pair swings about 1.3 mA peak differential, and the worst sample
+       (-34.4 dBc, 1.9 %) needs about 25 uA against a range of 15.5 uA.
+     - serious
+     - Units of 1.5 uA, 0 to 46.5 uA an array.
+     - trim_dac_range (trim_dac bench at every corner), and the trim search
+       on the model over the worst samples of the mismatch record, each
+       checked by one transistor chain run (``make trim-record``)
+   * - 15
+     - With vddl ramping or browning out and trim_rstn held high, the
+       flip-flops wake at a random code, and a code of 15.5 uA on the I p
+       and Q p arrays puts the untrimmed feedthrough near -29 dBc.
+     - serious
+     - A power-on reset on vddl (circuit/trim_por.sp) resets the register
+       together with trim_rstn, which has a pull-down.
+     - trim_por_width (trim_por bench at every corner, vddl ramps of 1 us
+       and 1 ms and a dip to 0.5 V with trim_rstn high), and the power-on
+       case of the register's bench (logic_bench)
+   * - 16
+     - Arrays of repeated 1.5 uA units add about 200 PSP devices to every
+       transistor deck and would carry CI past the 2-core limit.
+     - serious
+     - One device a binary cell with one cascode and one switch.
+     - the CPU table of make check, recorded in the bench document
+   * - 17
+     - A unit current that follows iref leaves about 19 % of the hot
+       offset after a trim at 27 C, because the offset grows with
+       temperature as Vbe mismatch over rppd.
+     - minor
+     - The unit is a copy of the PTAT core current, delta-Vbe over rppd.
+     - trim_dac_step_min and trim_dac_step_max at the three corners, and the
+       trimmed feedthrough at -40 and 105 C in ``make trim-record``
+   * - 18
+     - With trim_senb clocking the code register, a flow with one clock
+       leaves the copy untimed, and a copy sampled on trim_sclk never
+       happens for a host that stops the clock when trim_senb rises.
+     - minor
+     - trim_senb is the code register's clock and a second clock in the
+       SDC, and the pin table asks for 100 ns from the last rising
+       trim_sclk edge to the rising edge of trim_senb.
+     - flow_slack_slow and flow_slack_fast, and the stopped-clock case of
+       the register's bench (logic_bench)

@@ -109,5 +109,47 @@ class CpuTable(unittest.TestCase):
             collect([self.folder / "absent"])
 
 
+class CommandBench(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        write_run(self.folder / "chain/typical", CASE.read_text(), DECK_COMMAND)
+        self.command = self.folder / "flow/typical"
+        self.command.mkdir(parents=True)
+        (self.command / "command.log").write_text(
+            "violations = 0\nslack_slow_ns = 0.3745\ncommand cpu time 89.10 s\n")
+        (self.command / "command.log.cmd").write_text("cd /work && bash -e -c flow/trim_reg/run\n")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_command_time_counted(self):
+        runs = dict(collect([self.folder]))
+        self.assertAlmostEqual(runs[str(self.command)], 89.1)
+        self.assertAlmostEqual(sum(runs.values()), 118.25 + 89.1)
+
+    def test_decks_of_a_command_not_counted_twice(self):
+        (self.command / "point").mkdir()
+        (self.command / "point" / "run.log").write_text("ngspice cpu time 40.00 s\n")
+        runs = dict(collect([self.folder]))
+        self.assertEqual(len(runs), 2)
+        self.assertAlmostEqual(sum(runs.values()), 118.25 + 89.1)
+
+    def test_command_without_time_fails(self):
+        (self.command / "command.log").write_text("violations = 0\n")
+        with self.assertRaises(TableError):
+            collect([self.folder])
+
+    def test_command_garbled_time_fails(self):
+        (self.command / "command.log").write_text("command cpu time 8x.1 s\n")
+        with self.assertRaises(TableError):
+            collect([self.folder])
+
+    def test_command_without_command_file_fails(self):
+        (self.command / "command.log.cmd").unlink()
+        with self.assertRaises(TableError):
+            collect([self.folder])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -2,15 +2,20 @@
 # ----------------------------------------------------------------------------
 # cpu_table.py    CPU time of every simulation run
 # ----------------------------------------------------------------------------
-"""Table of the ngspice CPU time of each run folder, from its run.log.
+"""Table of the CPU time of each run folder, from its run.log or command.log.
 
 signoff keeps beside each log the command that wrote it (run.log.cmd). A log
 whose command runs ngspice is a deck's and must hold a CPU time. A log whose
 command is 'signoff run' is a nested sign-off (a planted fault's run, or the
 clean run it is compared with): its decks write their own logs under its
 --out folder, which this table counts, so the nested log itself holds no CPU
-time and is listed apart. A log with no command file, or with any other
+time and is listed apart. A run.log with no command file, or with any other
 command, fails the table.
+
+A command bench writes command.log, with command.log.cmd beside it, and must
+end it with the CPU time of the command and everything it ran. The logs of
+the simulations that it runs in its own folder are counted in that time, so
+they are not listed again.
 """
 
 import argparse
@@ -18,7 +23,6 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^ngspice cpu time (\S+) s\s*$")
 NGSPICE = re.compile(r"(^|[\s/])ngspice\s")
 SIGNOFF = re.compile(r"(^|[\s/])signoff run\s")
 
@@ -27,11 +31,13 @@ class TableError(ValueError):
     """A run log without a readable CPU time, or no run log at all."""
 
 
-def run_seconds(log):
+def run_seconds(log, program="ngspice"):
     """The CPU time of one run log, the last such line winning."""
     seconds = None
+    prefix = f"{program} cpu time"
+    pattern = re.compile(rf"^{prefix} (\S+) s\s*$")
     for line in Path(log).read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
             try:
                 seconds = float(match.group(1))
@@ -39,7 +45,7 @@ def run_seconds(log):
                 raise TableError(f"{log}: unreadable CPU time {match.group(1)!r}") from None
             if not seconds >= 0:
                 raise TableError(f"{log}: CPU time {seconds} is not a time")
-        elif line.strip().startswith("ngspice cpu time"):
+        elif line.strip().startswith(prefix):
             raise TableError(f"{log}: unreadable line {line.strip()!r}")
     if seconds is None:
         raise TableError(f"{log}: no CPU time")
@@ -60,7 +66,8 @@ def log_kind(log):
 
 
 def collect(folders, nested=None):
-    """(run, seconds) for every deck's run.log under the folders, in path order.
+    """(run, seconds) for every deck's run.log and every command bench's
+    command.log under the folders, in path order.
 
     The folders of nested sign-off runs are appended to the list nested when
     one is given.
@@ -70,10 +77,17 @@ def collect(folders, nested=None):
         folder = Path(folder)
         if not folder.is_dir():
             raise TableError(f"{folder}: no such folder")
-        logs = sorted(folder.rglob("run.log"))
+        commands = sorted(folder.rglob("command.log"))
+        inside = {log.parent for log in commands}
+        logs = [log for log in folder.rglob("run.log")
+                if not inside.intersection(log.parents)]
         decks = []
-        for log in logs:
-            if log_kind(log) == "deck":
+        for log in sorted(logs + commands):
+            if log.name == "command.log":
+                if not Path(str(log) + ".cmd").is_file():
+                    raise TableError(f"{log}: no command file command.log.cmd")
+                decks.append((str(log.parent), run_seconds(log, "command")))
+            elif log_kind(log) == "deck":
                 decks.append((str(log.parent), run_seconds(log)))
             elif nested is not None:
                 nested.append(str(log.parent))

@@ -86,7 +86,10 @@ a0eee3d, caught both.
 
 ## 3. Pins
 
-Table 3 lists the pins in the port order of the subcircuit haute_quad.
+Table 3 lists the pins of the macro. The subcircuit haute_quad has the pins
+from vcc to vddl as ports in this order, followed by the twenty enables of the
+trim register (en_ip0 to en_qn4, bit 0 the 1.5 uA cell), because the register
+is logic placed beside the core and is not part of the SPICE netlist.
 
 | Pin | Type | Description |
 |---|---|---|
@@ -97,6 +100,11 @@ Table 3 lists the pins in the port order of the subcircuit haute_quad.
 | iref | input | 100 uA into the pin, which sits near 0.9 V |
 | band | input | 0 V selects the low band (0.3 to 1.5 GHz), VCC the high band (1.5 to 5 GHz) |
 | rfout | output | single-ended into 50 ohm, AC-coupled outside the macro |
+| vddl | supply | vdd_logic of the trim register and its power-on reset, 1.08 to 1.32 V |
+| trim_rstn | input | asynchronous reset of the trim register, low active, sets both codes to zero. The on-chip pull-down that holds an open pin low is planned and not yet in any netlist |
+| trim_senb | input | frame enable, low active; its rising edge copies a complete frame |
+| trim_sclk | input | shift clock, rising edge, at most 10 MHz; the last rising edge comes at least 100 ns before trim_senb rises |
+| trim_sdi | input | serial data, most significant bit first |
 
 With bbq lagging bbi by 90 degrees the wanted sideband is f_LO + f_BB. The
 coupling capacitors of the LO must not exceed 1 nF, because the termination's
