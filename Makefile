@@ -67,12 +67,24 @@ layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lo_core.gds \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/lo_core_layout.png 1400
 
+# The configurations run side by side, since the drawn core's own run is
+# short, and their logs are printed in turn.
 signoff:
 	@cat signoff/pending
+	@mkdir -p build/signoff
+	@echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, tree $$(git describe --always --dirty 2>/dev/null || echo 'outside git')" > build/signoff/run.txt
 	@for config in $(CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  ( $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat $$log; \
+	  [ "$$(cat $$log.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # CPU time of every run that the sign-off left
 cpu:
@@ -96,6 +108,61 @@ drive-edge: setup layout
 	$(SIGNOFF) sim crossings/haute_quad.toml drive --out build/drive_edge \
 	  --corner typical,slow,fast,slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives \
 	  --at bbcm=1.5 --at bbpeak=0.2,0.4,0.6,0.8,0.9,1.0
+
+# ---- model records -------------------------------------------------------------
+
+RECORDS         := records/haute_quad.toml
+TRIM_RECORD     := build/records/trim
+SWEEP_RECORD    := build/records/sweep
+TWO_TONE_RECORD := build/records/two_tone
+SWEEP_CORNERS   ?= typical,slow,fast
+
+.PHONY: trim-record model-sweep two-tone
+
+# Feedthrough trim of the worst three of 30 samples at typical: the samples
+# ranked by their Gm DC differences, then the search on the model of each and
+# its transistor checks at 27, -40 and 105 C, one sample at a time.
+trim-record: setup model layout
+	$(SIGNOFF) sim $(RECORDS) trim_rank --corner typical --samples 30 -j 3 --out $(TRIM_RECORD)/rank
+	RECORDS_TRIM_SEEDS="$$($(PYTHON) records/trim_table.py worst $(TRIM_RECORD)/rank/spec/trim_rank)" \
+	  $(SIGNOFF) sim $(RECORDS) trim --corner typical --samples 30 -j 1 --out $(TRIM_RECORD)/search
+	$(PYTHON) records/trim_table.py table $(TRIM_RECORD)/rank/spec/trim_rank \
+	  $(TRIM_RECORD)/search/spec/trim --csv $(TRIM_RECORD)/trim.csv > $(TRIM_RECORD)/summary.txt
+	cat $(TRIM_RECORD)/summary.txt
+
+# model parameters at -6 and 0 dBm LO, then the model across both bands
+model-sweep: setup model layout
+	$(SIGNOFF) sim $(RECORDS) model_sweep --corner $(SWEEP_CORNERS) --at plo=-6,0 -j 1 --out $(SWEEP_RECORD)/runs
+	$(PYTHON) records/gather.py $(SWEEP_RECORD)/runs/spec/model_sweep --table sweep.csv --out $(SWEEP_RECORD)
+
+# counter-intermodulation and two-tone intercept of the model at typical
+two-tone: setup model layout
+	$(SIGNOFF) sim $(RECORDS) two_tone --corner typical -j 1 --out $(TWO_TONE_RECORD)/runs
+	$(PYTHON) records/gather.py $(TWO_TONE_RECORD)/runs/spec/two_tone --table spectrum.csv --out $(TWO_TONE_RECORD)
+
+# ---- datasheet plots ------------------------------------------------------------
+
+# The curves are generated files, committed under doc/. Each plot prints the
+# run that it was drawn from; the sign-off run is the last make check's.
+CHECK_RUN = signoff run signoff/haute_quad.toml in make check, $(shell cat build/signoff/run.txt 2>/dev/null)
+PLOT      = $(PYTHON) tools/plots.py
+
+.PHONY: plots plots-setup datasheet-table
+
+plots-setup:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+# Table 5 of the datasheet from the last make check's specification table
+datasheet-table:
+	$(PYTHON) tools/results_table.py $(CONFIG) build/signoff/haute_quad/spec/table.md \
+	  "$(CHECK_RUN)" doc/datasheet_table.rst "Table 5. Electrical characteristics"
+
+plots: plots-setup
+	$(PLOT) lo_phase build/signoff/haute_quad/spec doc/plot_lo_phase.png "$(CHECK_RUN)"
+	$(PLOT) compression build/signoff/haute_quad/spec/p1db doc/plot_compression.png "$(CHECK_RUN)"
+	$(PLOT) band_sweep $(SWEEP_RECORD)/sweep.csv doc/plot_band_sweep.png "make model-sweep, $(SWEEP_RECORD)"
+	$(PLOT) two_tone $(TWO_TONE_RECORD)/spectrum.csv doc/plot_two_tone.png "make two-tone, $(TWO_TONE_RECORD)"
+	$(PLOT) trim $(TRIM_RECORD)/trim.csv doc/plot_trim.png "make trim-record, $(TRIM_RECORD)"
 
 clean:
 	rm -rf build

@@ -82,7 +82,7 @@ architecture's simulation budget.
      - 9 min
    * - ramp
      - vce_max_v (four values), ptat_ratio (two values)
-     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 2 ns
+     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 5 ns
        largest step. Then, from the operating point, LO at 2.4 GHz and
        0 dBm and baseband held at its peak, for 8 ns at a 4 ps step.
      - 137 s (fast, 100 ns ramp)
@@ -478,9 +478,10 @@ Table 4 lists the steps and the largest move of each figure.
      - op1db_dbm 0.011 dB, wanted sideband of a step 0.015 dB, vce_max_v
        0.5 mV
    * - ramp
+     - 5 ns
      - 2 ns
-     - ``--at maxstep=1e-9``
-     - vce_max_v 0.1 mV (1.3291 to 1.3292 V), ptat_ratio below 0.0001
+     - vce_max_v and ptat_ratio unchanged to the printed digit (four
+       decimals) in all eight runs of the sign-off
    * - drive
      - a hundredth of a period
      - ``--at points=200``
@@ -492,6 +493,15 @@ typical --at vdd=3.3 --at temp=27``, ``signoff sim signoff/haute_quad.toml
 ramp --corner typical --at vdd=3.3 --at temp=27 --at tramp=1e-7,1e-5`` and
 ``signoff sim crossings/haute_quad.toml drive --corner fast --at bbcm=1.5
 --at bbpeak=0.8,1.0``, each with and without the halved step.
+
+The ramp's step was 2 ns until the trim DAC added a quarter to the CPU time
+of every transistor run. The eight ramp runs of the sign-off were then run
+again at 5 ns (``signoff sim signoff/haute_quad.toml ramp`` on a copy of
+commit f84e2bc with the larger step, 2026-12-22) against the same runs at
+2 ns in ``make check`` of that commit. Every vce_max_v of the four analyses
+and both ptat_ratio values came out the same to the printed digit, and a run
+took 80 to 88 s against 174 to 212 s. The 2 ns step had itself been halved
+to 1 ns with a move of 0.1 mV.
 
 The chain's 4 ps step fails the rule by its feedthrough under mismatch,
 which moved by 0.274 dB in sample 4, 0.113 dB in sample 5 and 0.102 dB in
@@ -835,10 +845,17 @@ working tree of 7d61f69 with the table's fix) took 2173 s for the faults check
 alone, since without the rest of the run its clean comparison ran every row
 again; each fault reran the 18 runs of lo_phase_high, 475 s of CPU time for
 ppf_stage2_rotation and 633 s for q_output_wires.
-Table 8 sums the table that ``make check`` printed in the clean-clone CI of
-commit 0000ac7 on 2026-12-22 (``HOME=$(mktemp -d) bash .ci/run`` on a fresh
-clone, eight cores, with other jobs on the machine keeping the load average
-near 5), with every row on the extracted lo_core and both faults run.
+A command bench (model, logic, flow) writes command.log, which must end with
+the CPU time of the command and everything it ran (``command cpu time N s``,
+from tools/run_cpu.py), and the logs of the decks that it runs in its own
+folder are counted in that time and not again.
+
+Table 8 sums the table that ``make check`` printed on 2026-12-22 at 18:12 UTC
+(working tree over commit f84e2bc, eight cores, no other jobs), with every row
+on the extracted lo_core, the trim DAC in every transistor deck, the model,
+the register's bench and flow and all four faults. The ramp bench ran with
+the 5 ns step of section 5 and the model bench with the 30 ns chain settle of
+section 10.
 
 .. list-table:: Table 8. CPU time of make check
    :header-rows: 1
@@ -851,73 +868,87 @@ near 5), with every row on the extracted lo_core and both faults run.
      - Largest run
    * - chain
      - 18
-     - 3164 s (52.7 min)
-     - 155 s
-     - 197 s
+     - 3513 s (58.6 min)
+     - 164 s
+     - 228 s
    * - lo
      - 66
-     - 1826 s (30.4 min)
-     - 15 s
-     - 55 s
+     - 2263 s (37.7 min)
+     - 19 s
+     - 62 s
    * - p1db
      - 4
-     - 1105 s (18.4 min)
-     - 230 s
-     - 325 s
+     - 1249 s (20.8 min)
+     - 278 s
+     - 390 s
    * - ramp
      - 8
-     - 998 s (16.6 min)
-     - 114 s
-     - 134 s
+     - 635 s (10.6 min)
+     - 77 s
+     - 84 s
+   * - model
+     - 3
+     - 642 s (10.7 min)
+     - 179 s
+     - 235 s
    * - stability
      - 3
-     - 172 s (2.9 min)
-     - 20 s
-     - 128 s
-   * - noise
+     - 89 s
+     - 24 s
+     - 32 s
+   * - flow
      - 1
-     - 3 s
-     - 3 s
-     - 3 s
+     - 67 s
+     - 67 s
+     - 67 s
+   * - trim_dac, trim_por, noise, logic
+     - 8
+     - 58 s
+     - 0.3 s
+     - 10 s
    * - lo_core (signoff/lo_core.toml)
      - 3
-     - 23 s
+     - 24 s
      - 7 s
-     - 8 s
-   * - fault ppf_stage2_rotation (lo)
-     - 18
-     - 353 s (5.9 min)
+     - 9 s
+   * - fault mixer_output_load (model)
+     - 3
+     - 636 s (10.6 min)
+     - 179 s
+     - 233 s
+   * - faults ppf_stage2_rotation and q_output_wires (lo_core)
+     - 6
+     - 49 s
+     - 6 s
      - 10 s
-     - 32 s
-   * - fault q_output_wires (lo)
-     - 18
-     - 493 s (8.2 min)
-     - 17 s
-     - 42 s
+   * - fault trim_reg_frame_check (logic)
+     - 1
+     - 0.3 s
+     - 0.3 s
+     - 0.3 s
    * - total
-     - 139
-     - 8137 s (135.6 min)
+     - 124
+     - 9224 s (153.7 min)
      -
      -
 
-The whole check took 1264 s of wall time and 8227 s of user CPU time
-(137.1 CPU-minutes), the Python tests, the layout, the extraction and
+The whole check took 1481 s of wall time and 9295 s of user CPU time
+(154.9 CPU-minutes), the Python tests, the layout, the extraction and
 signoff's own work included, within the 25 minutes and 180 CPU-minutes that
-CI allows on eight cores. The chain is 39 % of the CPU time; each fault reruns
-the 18 runs of lo_phase_high, about 6 to 8 CPU-minutes. The largest stability
-run, 128 s at the slow corner, is the one whose nine operating points each
-failed gmin and source stepping and converged only through ngspice's transient
-fallback (its run log; signoff notes it). The earlier table of commit 6da0fed,
-on the schematic core and three shared cores, summed 5507 s over 100 runs.
-After the merge of the extracted lo_core (commit 128ae1d), single typical runs took 18 s for stability, 18 s for
-lo at 0.3 GHz in the low band (14 s on the schematic) and 40 s for the lo_core
-bench, and the drive run at the fast corner 33 s (10 s on the schematic).
-The ramp run with the 100 ns ramp took 352 s against 123 s on the
-schematic, so the eight ramp runs alone would take about 47 CPU-minutes on
-the extracted core. The chain and p1db benches were not run on it. The design
-review's findings on the
-first cut give 1625 s on eight cores for the first cut's check on a clean
-clone, with each p1db run at 500 to 790 s against 191 to 255 s here.
+CI allows on eight cores, with 19 s of wall time to spare. The spec check of
+haute_quad took 1290 s and its faults check 137 s. The trim DAC's 46 MOS
+devices added about a quarter to every transistor run: an lo run at 0.9 GHz
+in the low band took 34.0 s with them and 27.3 s without, both at typical and
+at the same time on an idle machine. The two layout faults moved to
+signoff/lo_core.toml, whose row runs three lo_core runs where lo_phase_high
+ran eighteen lo runs, and cost 49 s against 846 s before. The same check run
+an hour earlier with three more simulations beside it from other work took
+2624 s and 13139 s, so the CPU time per run rises by a third when the
+machine is overloaded.
+
+The check before the trim DAC, in the clean-clone CI of commit 0000ac7, took
+1264 s and 8227 s (chain 3164 s, lo 1826 s, p1db 1105 s, ramp 998 s with the
+2 ns step, and 846 s for the two layout faults on lo_phase_high).
 
 9. Mismatch record
 ==================
@@ -1005,10 +1036,17 @@ level of each band. ssb_agree_db is the magnitude of the model's suppression at
 2.4 GHz less the chain's. The model's parameters and their derivation are in
 the model document.
 
-Table 11 gives the figures and CPU time of ``signoff sim
-signoff/haute_quad.toml model --corner CORNER`` on 2026-12-22 on the working
-tree with the trim DAC, the model on the schematic blocks and the extracted
-lo_core. The CPU time is the sum of the runs' ngspice times.
+The chain run settles 30 ns where bench/chain.sp settles 90 ns, because no
+mismatch offset drifts at a nominal corner. With 30 ns the chain's
+suppression moved by 0.001 dB at typical, 0.02 dB at slow and 0.50 dB at fast
+(78.26 to 77.76 dBc, near the numerical floor) against whole bench runs with
+90 ns made on the same tree, and the bench took 179 to 235 s of CPU time a
+corner against 262 to 358 s.
+
+Table 11 gives the figures and CPU time of the model bench in ``make check``
+on 2026-12-22 at 18:12 UTC (working tree over commit f84e2bc), with the trim
+DAC, the schematic blocks and the extracted lo_core. The CPU time is that of
+the command, its runs included.
 
 .. list-table:: Table 11. Model bench figures
    :header-rows: 1
@@ -1022,32 +1060,427 @@ lo_core. The CPU time is the sum of the runs' ngspice times.
      - ssb_agree_db
      - CPU time
    * - typical
-     - 0.083
-     - 1.097
-     - 57.19
-     - 57.34
-     - 0.151
-     - 197 s chain, 55 s band points, 10 s model
+     - 0.090
+     - 1.098
+     - 57.18
+     - 57.35
+     - 0.162
+     - 179 s (chain 97 s, band points 72 s)
    * - slow
-     - 0.094
+     - 0.101
      - 1.179
-     - 51.97
-     - 52.49
-     - 0.524
-     - 258 s chain, 90 s band points, 10 s model
+     - 51.99
+     - 52.50
+     - 0.510
+     - 235 s (chain 127 s, band points 98 s)
    * - fast
      - 0.076
      - 1.055
-     - 78.26
-     - 76.24
-     - 2.021
-     - 225 s chain, 92 s band points, 9 s model
+     - 77.76
+     - 76.49
+     - 1.271
+     - 228 s (chain 127 s, band points 90 s)
 
-The fast row is a whole bench run of the final model. The typical and slow rows
-take the transistor runs of whole bench runs made before the model dropped the
-limiter amplitude (design note "Model quadrature and the limiter amplitude")
-and repeat only the parameter extraction and the model runs on them. The bench
-takes 350 s of CPU time at slow, above the 300 s it was planned for, because
-the chain run alone takes 258 s there. With the mixer output loaded by 1 pF
-(the planted fault) a whole bench run at typical gave flat_high_db of 4.344
-against 1.093 without it, and flat_low_db of 1.939.
+With the mixer output loaded by 1 pF (the planted fault) a whole bench run at
+typical gave flat_high_db of 4.344 against 1.093 without it, and flat_low_db
+of 1.939, in a scratch copy of the tree before the 30 ns settle. In the same
+make check the faults check gave flat_high_db of 4.218 to 4.392 dB with it at
+the three corners, so flatness_high caught it at each.
+
+11. Model records
+=================
+
+The records of this section run outside CI, from records/haute_quad.toml, a
+configuration of kind models that includes the locked corners and lists the
+cells of the sign-off configuration, the extracted lo_core among them. Each of
+its benches is a command bench (records/trim.py and records/model.py) that
+simulates the cells through the header and netlist of its corner and sample,
+derives its transistor decks from bench/chain.sp as the model bench does, and
+ends with its CPU line. Every figure below was run on 2026-12-22 on the
+working tree over commit f84e2bc, with ``make -o layout`` so that the layout
+then built was used as it stood.
+
+Table 12 lists the targets.
+
+.. list-table:: Table 12. Record targets
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Target
+     - Runs
+     - Results under build/records
+   * - ``make trim-record``
+     - trim_rank at typical, 30 samples (-j 3), then trim at typical, 30
+       samples (-j 1), of which the worst three by rank are trimmed
+     - trim/trim.csv, trim/summary.txt
+   * - ``make model-sweep``
+     - model_sweep at ``SWEEP_CORNERS`` (typical, slow and fast) and plo of
+       -6 and 0 dBm, one run at a time
+     - sweep/sweep.csv, sweep/figures.csv
+   * - ``make two-tone``
+     - two_tone at typical
+     - two_tone/spectrum.csv, two_tone/figures.csv
+
+11.1 Feedthrough trim
+---------------------
+
+The samples are ranked first. trim_rank takes the chain deck of each sample
+to its operating point with the baseband at its common mode, and again with
+the I pair stepped by 0.2 V. The collector currents of the Gm devices give the
+Gm DC difference of each cell and the Gm transconductance, and the bench prints
+the feedthrough that the model would give from these two offsets alone, their
+root sum of squares over the Gm current at 400 mV (ft_dc_dbc). The rank costs
+about 4 s of CPU time a sample, but it leaves out every carrier source other
+than the Gm DC differences, so the three worst by rank need not be the three
+worst of the chain. Over the 30 samples the Gm DC differences have a sigma of
+3.75 uA on I and 3.52 uA on Q, and ft_dc_dbc runs from -70.1 to -43.3 dBc
+(median -49.0 dBc). Adding the trim DAC changed the mismatch draws, so seed N
+here is not sample N of the record in section 9.
+
+For each selected seed, trim then runs:
+
+1. the model bench's chain point (the chain to the end of its window, then the
+   stepped windows with the Gm currents saved), from which the model's
+   parameters at 2.4 GHz are derived as the model bench derives them; the
+   chain's own window gives the untrimmed figures at 27 C,
+2. bench/trim_dac.sp on the same header, which gives the sink current of every
+   code of the four arrays at that corner, sample and temperature,
+3. the model at codes (0, 0), (16, 0) and (0, 16), whose carrier phasors give
+   the carrier change per ampere of each path; the real I and Q currents that
+   null the carrier are solved from them, and each is rounded to the code whose
+   measured current change is nearest,
+4. the model at the found code, which is its prediction,
+5. transistor chain runs at the found code at 27 C, and at code 0 and the found
+   code at -40 and 105 C on a copy of the header with only its temperature
+   changed, so that process, supply and mismatch draws stay those of the sample.
+
+The DAC deck draws the mismatch of its devices in another order than the
+chain does. At seed 29 one chain operating point with every array at code 31
+gave 60.69 to 60.92 uA, against 59.89 to 60.24 uA from the DAC deck.
+
+Table 13 gives the record. The feedthrough is relative to the wanted sideband,
+the code is I then Q, and the unit is the mean code-1 current of the four
+arrays.
+
+.. list-table:: Table 13. Trim record at the typical corner, trimmed at 27 C
+   :header-rows: 1
+   :widths: 8 10 9 9 10 10 10 10 12 12
+
+   * - Seed
+     - Rank, ft_dc_dbc
+     - Code
+     - Unit
+     - 27 C before
+     - 27 C after
+     - Model after
+     - Suppression before, after
+     - -40 C before, after
+     - 105 C before, after
+   * - 24
+     - 1, -43.29
+     - +4, -3
+     - 1.564 uA
+     - -44.20
+     - -60.42
+     - -67.60
+     - 61.86, 61.99
+     - -46.48, -59.87
+     - -42.26, -61.09
+   * - 29
+     - 2, -43.45
+     - +1, -4
+     - 1.963 uA
+     - -42.45
+     - -53.91
+     - -60.39
+     - 53.96, 53.67
+     - -44.54, -53.81
+     - -40.31, -53.77
+   * - 12
+     - 3, -44.19
+     - -6, -3
+     - 1.484 uA
+     - -42.07
+     - -57.26
+     - -67.81
+     - 46.42, 46.50
+     - -43.75, -60.73
+     - -40.44, -53.92
+
+The code found at 27 C lowers the transistor feedthrough by 11.5 to 16.2 dB
+there, and by 9.3 to 18.8 dB at -40 and 105 C, so every trimmed sample stays
+at -53.7 dBc or below across temperature. Untrimmed, the feedthrough rises by
+1.6 to 2.1 dB from 27 to 105 C and falls by 1.7 to 2.3 dB at -40 C. The
+trimmed figure moves by 0.1 dB (seed 29), 1.2 dB (seed 24) and 6.8 dB (seed
+12, from -60.7 dBc at -40 C to -53.9 dBc at 105 C) over temperature. The trim
+moves the suppression by at most 0.29 dB.
+The transistor residual at 27 C lies 6.5 to 10.6 dB above the model's
+prediction, because the model's carrier offsets differ from the chain's by a
+few microamperes (design note "Trim residual left by the model's carrier
+offsets"). The unit of seed 29, 1.963 uA, is above the 1.95 uA of the
+project's step row, which is checked without mismatch (design note "Trim DAC
+unit under mismatch").
+
+The record took 113 s of CPU time to rank and 4233 s to search and check,
+1332 to 1513 s for each trimmed sample, of which the six transistor chain runs
+took 185 to 303 s each. Its 72 CPU-minutes are above the 60 that it was
+planned for.
+
+11.2 Band sweeps
+----------------
+
+model_sweep derives the model's parameters from the model bench's block runs at
+its corner, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
+and then runs the model at the model bench's sweep frequencies, seven in the low
+band and eight in the high band, with 30 ns of settle and three periods of the
+60 MHz baseband. The extraction here keeps the chain bench's 90 ns settle.
+Each run writes one row a frequency to sweep.csv. The model's
+carrier comes from the offsets that the extraction finds, so its feedthrough
+is that of the model and not of the chain (-57.2 dBc against -88.5 dBc at
+typical without mismatch).
+
+Table 14 gives the figures of each run. flat_low_db and flat_high_db are the
+largest less the smallest wanted-sideband level of each band, the suppression
+is the least of each band, and the chain's suppression is that of the
+transistor chain run of the extraction. The run at fast and 0 dBm stopped in
+one of its block runs (design note "Model bench stopped at 1.5 GHz in the high
+band at fast and 0 dBm") and has no figures. The typical runs come from ``make
+-o layout model-sweep SWEEP_CORNERS=typical``, and the slow and fast runs from
+``make -o layout model-sweep SWEEP_CORNERS=slow,fast
+SWEEP_RECORD=build/records/sweep_corners``, which stopped there, so only the
+typical runs are joined in build/records/sweep/sweep.csv. Both used the
+extracted lo_core as the working tree held it. At 0 dBm the transistor chain's
+suppression at 2.4 GHz is 6.2 dB lower than at -6 dBm at typical and 5.4 dB
+lower at slow.
+
+.. list-table:: Table 14. Model band sweeps
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner, LO
+     - flat_low_db
+     - flat_high_db
+     - Least suppression, low band (dBc)
+     - Least suppression, high band (dBc)
+     - Largest model feedthrough (dBc)
+     - Chain suppression at 2.4 GHz (dBc)
+     - CPU time
+   * - typical, -6 dBm
+     - 0.090
+     - 1.097
+     - 45.92
+     - 49.88
+     - -57.13
+     - 57.19
+     - 301 s
+   * - typical, 0 dBm
+     - 0.080
+     - 1.038
+     - 46.12
+     - 46.52
+     - -56.66
+     - 50.94
+     - 331 s
+   * - slow, -6 dBm
+     - 0.101
+     - 1.179
+     - 47.82
+     - 48.41
+     - -58.35
+     - 51.97
+     - 334 s
+   * - slow, 0 dBm
+     - 0.094
+     - 1.132
+     - 45.49
+     - 42.35
+     - -57.94
+     - 46.59
+     - 345 s
+   * - fast, -6 dBm
+     - 0.076
+     - 1.055
+     - 44.09
+     - 50.48
+     - -56.61
+     - 78.26
+     - 351 s
+   * - fast, 0 dBm
+     - stopped
+     -
+     -
+     -
+     -
+     -
+     -
+
+Table 15 gives the model at typical at every sweep frequency. The model's
+feedthrough stays within -57.22 to -57.13 dBc at -6 dBm and -56.76 to -56.66 dBc
+at 0 dBm over both bands. Between the band points the model draws the LO
+phase error in straight lines, so the suppression there shows the trend only.
+
+.. list-table:: Table 15. Model at the typical corner
+   :header-rows: 1
+   :widths: 12 16 18 18 18 18
+
+   * - Band
+     - LO frequency
+     - Wanted at -6 dBm LO
+     - Wanted at 0 dBm LO
+     - Suppression at -6 dBm LO
+     - Suppression at 0 dBm LO
+   * - low
+     - 0.3 GHz
+     - -3.856 dBm
+     - -3.863 dBm
+     - 45.92 dBc
+     - 46.12 dBc
+   * - low
+     - 0.5 GHz
+     - -3.861 dBm
+     - -3.865 dBm
+     - 49.90 dBc
+     - 50.72 dBc
+   * - low
+     - 0.7 GHz
+     - -3.869 dBm
+     - -3.871 dBm
+     - 57.74 dBc
+     - 61.61 dBc
+   * - low
+     - 0.9 GHz
+     - -3.879 dBm
+     - -3.877 dBm
+     - 64.19 dBc
+     - 58.00 dBc
+   * - low
+     - 1.1 GHz
+     - -3.901 dBm
+     - -3.899 dBm
+     - 58.04 dBc
+     - 52.16 dBc
+   * - low
+     - 1.3 GHz
+     - -3.923 dBm
+     - -3.921 dBm
+     - 54.47 dBc
+     - 48.69 dBc
+   * - low
+     - 1.5 GHz
+     - -3.946 dBm
+     - -3.942 dBm
+     - 51.94 dBc
+     - 46.22 dBc
+   * - high
+     - 1.5 GHz
+     - -3.924 dBm
+     - -3.917 dBm
+     - 58.36 dBc
+     - 60.93 dBc
+   * - high
+     - 2.0 GHz
+     - -4.032 dBm
+     - -4.024 dBm
+     - 73.11 dBc
+     - 58.99 dBc
+   * - high
+     - 2.4 GHz
+     - -4.118 dBm
+     - -4.109 dBm
+     - 57.34 dBc
+     - 51.24 dBc
+   * - high
+     - 3.0 GHz
+     - -4.259 dBm
+     - -4.223 dBm
+     - 49.88 dBc
+     - 46.52 dBc
+   * - high
+     - 3.5 GHz
+     - -4.449 dBm
+     - -4.405 dBm
+     - 51.87 dBc
+     - 49.59 dBc
+   * - high
+     - 4.0 GHz
+     - -4.639 dBm
+     - -4.588 dBm
+     - 54.47 dBc
+     - 54.38 dBc
+   * - high
+     - 4.5 GHz
+     - -4.830 dBm
+     - -4.771 dBm
+     - 58.21 dBc
+     - 66.00 dBc
+   * - high
+     - 5.0 GHz
+     - -5.022 dBm
+     - -4.955 dBm
+     - 64.93 dBc
+     - 60.78 dBc
+
+11.3 Two-tone runs
+------------------
+
+two_tone derives the model's parameters at typical and -6 dBm LO as
+model_sweep does, then runs the model at the chain's 2.4 GHz LO under three
+baseband stimuli, each an SSB drive with I = cos and Q = sin from 50 ohm a
+pin:
+
+- one tone at 60 MHz and 400 mV peak, the chain's stimulus, over three
+  baseband periods after 30 ns, for the tone at f_LO - 3 f_BB
+  (counter-intermodulation, cim3_dbc),
+- tones at 50 and 70 MHz of 200 mV peak each (400 mV peak composite),
+- tones at 50 and 70 MHz of 400 mV peak each.
+
+The two-tone runs settle for 30 ns and are measured over 100 ns, which holds
+whole periods of the 10 MHz grid on which the tones, their third-order products
+at f_LO + 30 MHz and f_LO + 90 MHz, and the LO all lie. The output intercept
+is the weaker wanted tone plus half its distance to the stronger of the two
+products. spectrum.csv holds the level of every grid frequency from 2.0 to
+2.8 GHz for both pairs.
+
+Table 16 gives the figures, the tone being the weaker of the two wanted tones
+at the output. The model's counter-intermodulation is 10.6 dB
+below the chain's, so the two-tone figures of the model are optimistic by a
+similar amount (design note "Model counter-intermodulation against the
+chain").
+
+.. list-table:: Table 16. Model under one and two tones, typical, 2.4 GHz LO at -6 dBm
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stimulus
+     - Tone
+     - Third-order product
+     - Output intercept
+   * - one tone, 400 mV peak, model
+     -
+     - -51.89 dBc at f_LO - 3 f_BB
+     -
+   * - one tone, 400 mV peak, transistor chain
+     -
+     - -41.27 dBc at f_LO - 3 f_BB
+     -
+   * - two tones, 200 mV peak each
+     - -10.05 dBm
+     - -39.41 dBc
+     - 9.66 dBm
+   * - two tones, 400 mV peak each
+     - -4.77 dBm
+     - -28.38 dBc
+     - 9.42 dBm
+
+The run took 253 s of CPU time, of which 247 s are the block runs of the
+extraction.
+
+11.4 Not run
+------------
+
+The trim record was run at typical only and trimmed three of the 30 samples.
+The model's prediction was made at 27 C only, because a prediction at -40 and
+105 C would need the extraction at those temperatures. Neither the trim nor
+the two-tone runs were made at 0 dBm LO, at slow or at fast, and the two-tone
+figures were not compared with a transistor two-tone run. No figure of this
+section is checked by CI.

@@ -4,7 +4,7 @@
 
 import unittest
 
-from tools.results_table import TableError, read_table, render, source_of
+from tools.results_table import TableError, read_table, render, render_markdown, source_of
 
 HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
           "|---|---|---|---|---|---|---|---|\n")
@@ -26,9 +26,21 @@ class ResultsTableTest(unittest.TestCase):
         self.assertIn("     - model", text)
         self.assertEqual(text.count("     - met\n"), 2)
 
+    def test_markdown_rows(self):
+        table = read_table(HEADER
+                           + "| flatness | at most 3 | 1.2 | dB | fast | 0.8 | 1.2 | met on the schematic |\n")
+        self.assertEqual(render_markdown(table, ROWS).splitlines()[2],
+                         "| flatness | at most 3 | 1.2 | dB | fast | model | met |")
+
     def test_unmeasured_row(self):
         table = read_table(HEADER + "| flatness | at most 3 |  | dB |  |  |  | not measured |\n")
         self.assertIn("     - not measured", render(table, ROWS, "a run"))
+
+    def test_command_bench_has_no_corner(self):
+        rows = {"register": ("logic_bench", "logic.failures", False)}
+        table = read_table(HEADER + "| register | at most 0 | 0 |  | typical | 0 | 0 | met |\n")
+        self.assertIn("| register | at most 0 | 0 |  | no corner | RTL in Icarus | met |",
+                      render_markdown(table, rows))
 
     def test_sources_by_bench(self):
         self.assertEqual(source_of("logic.failures"), "RTL in Icarus")

@@ -92,6 +92,14 @@ def with_parameters(deck, **values):
     return deck[:line.start()] + text + deck[line.end():]
 
 
+def with_settle(deck, settle):
+    """The deck with the value of its settle parameter replaced."""
+    deck, count = re.subn(r"(?im)^(\.param\b.*?\bsettle=)\S+", rf"\g<1>{settle}", deck)
+    if count != 1:
+        raise DeckError("the deck sets settle on no single .param line")
+    return deck
+
+
 def with_control(deck, control):
     pattern = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
     if len(pattern.findall(deck)) != 1:
@@ -118,7 +126,7 @@ def plan(frequency, band, large_step, after=0.0):
 
     The short runs settle three periods and at least 3 ns, which is enough for the
     conversion gain but not for the last hundredth of a degree. The point inside
-    the chain run follows the chain's own 90 ns settle.
+    the chain run follows that run's settle.
     """
     period = 1.0 / frequency
     edge = min(0.2e-9, period / 4)
@@ -292,6 +300,16 @@ def gm_devices(netlist_text, top_text, top_instance):
 
 # ---- model runs -------------------------------------------------------------
 
+# LO from 100 ohm through the chain bench's 100 pF coupling, into the model
+LO_SOURCES = """vlop    lop_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 0)
+vlon    lon_src  0       dc 0 sin(0 {vlo/2} {flo} 0 0 180)
+rlop    lop_src  lop_ac  50
+rlon    lon_src  lon_ac  50
+clop    lop_ac   lop     100p
+clon    lon_ac   lon     100p
+"""
+
+
 def model_deck(conditions, parameters, band, frequencies, settle, periods, root):
     """The model under the chain's stimulus, one transient per LO frequency."""
     fbb = conditions["fbb"]
@@ -304,13 +322,7 @@ def model_deck(conditions, parameters, band, frequencies, settle, periods, root)
 .param flo={frequencies[0]:.6e} fbb={fbb} plo={conditions['plo']} bbpeak={conditions['bbpeak']}
 .param vlo={{sqrt(8*100*1m*10**(plo/10))}}
 
-vlop    lop_src  0       dc 0 sin(0 {{vlo/2}} {{flo}} 0 0 0)
-vlon    lon_src  0       dc 0 sin(0 {{vlo/2}} {{flo}} 0 0 180)
-rlop    lop_src  lop_ac  50
-rlon    lon_src  lon_ac  50
-clop    lop_ac   lop     100p
-clon    lon_ac   lon     100p
-
+{LO_SOURCES}
 vbbip   bbip_src 0       dc 1.5 sin(1.5 {{bbpeak/2}} {{fbb}} 0 0 90)
 vbbin   bbin_src 0       dc 1.5 sin(1.5 {{bbpeak/2}} {{fbb}} 0 0 270)
 vbbqp   bbqp_src 0       dc 1.5 sin(1.5 {{bbpeak/2}} {{fbb}} 0 0 0)

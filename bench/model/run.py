@@ -41,6 +41,7 @@ LARGE_V = 0.8
 SWEEP = {0: (0.3e9, 0.5e9, 0.7e9, 0.9e9, 1.1e9, 1.3e9, 1.5e9),
          1: (1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9, 4.5e9, 5.0e9)}
 MODEL_SETTLE = 30e-9
+CHAIN_SETTLE = "30n"
 MODEL_PERIODS = 3
 R_OUT = 50.0
 
@@ -215,7 +216,16 @@ def extract(run, header, netlist):
     netlist_text = Path(netlist).read_text()
     top = run / "haute_quad_top.sp"
     top.write_text(decks.top_level(ROOT, netlist_text))
-    chain = decks.chain_deck(ROOT, header, netlist, top)
+    # The chain bench settles 90 ns because its mismatch samples drift that
+    # long. No offset drifts at a nominal corner, so this run settles 30 ns,
+    # which moved the suppression by 0.02 dB at typical and slow and by
+    # 0.5 dB near 78 dBc at fast, and saves a third of the bench.
+    chain = decks.with_settle(decks.chain_deck(ROOT, header, netlist, top), CHAIN_SETTLE)
+    return extract_chain(run, chain, netlist_text, top)
+
+
+def extract_chain(run, chain, netlist_text, top):
+    """Block runs of a chain deck, which may carry other test conditions than bench/chain.sp."""
     devices = decks.gm_devices(netlist_text, top.read_text(), decks.instance_of(chain, "haute_quad"))
     dut = decks.instance_of(chain, "haute_quad")
     saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]

@@ -5,7 +5,9 @@ SG13G2, built from npn13G2 HBTs, thick-oxide MOS devices, rppd resistors and
 MIM capacitors. It mixes differential I and Q baseband signals onto a local
 oscillator of 0.3 to 5 GHz in two bands and drives the wanted sideband
 single-ended into 50 ohm, for the transmit path of an industrial radio. It runs
-from 3.0 to 3.6 V over -40 to 105 C with no trim.
+from 3.0 to 3.6 V over -40 to 105 C, and every figure is taken untrimmed. A
+serial trim register and current-sink DAC let a part's carrier feedthrough be
+nulled after test.
 
 The LO is split into quadrature by a three-stage RC polyphase filter driven on
 its I inputs only. In that drive the filter outputs are in quadrature for any
@@ -22,67 +24,77 @@ to emitter over the whole supply range and during power-up.
  (100 ohm term.)          (Q inputs tied)                   +--> limiter Q --> quad Q --+
  bbip/bbin -----------------------------------------------------> Gm I ----+           |
  bbqp/bbqn -----------------------------------------------------> Gm Q ----+-- shared loads --> balun --> rfout
+ trim_* pins --> trim_reg (vddl) --> 20 enables --> trim_dac --> Gm collectors
  iref --> bias (PTAT + constant, start-up, references) --> rail (VR 2.75 V) --> every bipolar block
  band --> band decoder (hv CMOS) --> ppf switches
 ```
 
-Table 1 lists the blocks, one SPICE subcircuit each under circuit/.
+Table 1 lists the blocks, one SPICE subcircuit each under circuit/ except the register.
 
 | Cell | Contents |
 |---|---|
-| bias | PTAT core with start-up, iref mirror, cascoded hv PMOS current outputs, 1.04 V rail reference, 1.5 V baseband common mode |
+| bias | PTAT core with start-up, iref mirror, cascoded hv PMOS current outputs, 1.04 V rail reference, 1.5 V baseband common mode, PTAT reference of the trim DAC |
 | rail | regulator for VR, hv PMOS pass device, soft start, enabled by vref and iref together |
 | lo_buffer | 100 ohm termination, emitter followers |
 | lo_core | polyphase filter with its band switches and decoder, and both limiters (ppf.sp, limiter.sp) |
 | mixer | two Gilbert cells on shared 100 ohm loads |
 | balun | differential to single-ended, cascoded common-emitter output with 50 ohm back-termination |
+| trim_dac | four binary sink arrays of 0 to 31 PTAT units of 1.5 uA on the Gm collectors, thin-oxide switches from vddl |
+| trim_por | power-on reset of the trim register on vddl, with the pull-down of trim_rstn |
+| trim_reg | twelve-bit serial register in SystemVerilog (rtl/trim_reg.sv), placed by the stock OpenROAD flow |
 | haute_quad | top level, wiring and wire loads only |
 
 ## 2. Results
 
-Table 2 is spec/table.md of the sign-off run `signoff run
-signoff/haute_quad.toml` (signoff 1.6c) that `make check` made on 2026-12-22 at
-commit f2c0177. Every row simulates lo_core (filter and limiters) as drawn by
-layout/lo_core.py, extracted and reduced by tools/reduce_extraction.py
-("lo_core extracted" in the status column); the other blocks are
-transistor-level SPICE with estimated wire loads. Rows with mismatch report the
-worst of five fixed-seed samples at each corner. The last three rows are the
-project's own. In that run both planted faults were built, but one build
-stopped in the kit's PCell library when the two ran at once (design note "Kit
-PCell library and parallel layout builds"); the check before it, at commit
-a0eee3d, caught both.
+Table 2 is made by tools/results_table.py from spec/table.md of the sign-off
+run `signoff run signoff/haute_quad.toml` (signoff 1.6c) that `make check`
+made on 2026-12-22 at 18:12 UTC, on the working tree over commit f84e2bc. Its
+circuits and decks were committed as they ran. The transistor rows
+simulate lo_core (filter and limiters) as drawn by layout/lo_core.py,
+extracted and reduced by tools/reduce_extraction.py, and the other blocks as
+transistor-level SPICE with estimated wire loads ("schematic, lo_core
+extracted"). The model rows come from the Verilog-A model with its parameters
+from block runs at the same corner, the logic rows from the register's RTL in
+Icarus, and the flow rows from the routed register. Rows with mismatch report
+the worst of five fixed-seed samples at each corner. The last eight rows are
+the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.058 | dBm | typical | -4.058 | -4.058 | met, lo_core extracted |
-| wanted sideband at every corner, same conditions | at least -13 | -4.256 | dBm | slow | -4.256 | -3.912 | met, lo_core extracted |
-| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 42.274 | dBc | fast sample 4 | 42.274 | 82.388 | met, lo_core extracted |
-| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -43.089 | dBc | fast sample 3 | -60.982 | -43.089 | met, lo_core extracted |
-| sideband suppression at the typical corner | at least 45 | 57.176 | dBc | typical | 57.176 | 57.176 | met, lo_core extracted (stretch) |
-| LO quadrature phase error, low band | at most 1.5 | 0.7679 | deg | slow band=0 flo=1500000000.0 plo=0 | 0.0135 | 0.7679 | met, lo_core extracted |
-| LO quadrature phase error, high band | at most 1.5 | 0.8854 | deg | slow band=1 flo=5000000000.0 plo=0 | 0.0296 | 0.8854 | met, lo_core extracted |
-| LO amplitude imbalance, low band | at most 0.3 | 0.0117 | dB | fast band=0 flo=300000000.0 plo=-6 | 0 | 0.0117 | met, lo_core extracted |
-| LO amplitude imbalance, high band | at most 0.3 | 0.0262 | dB | fast band=1 flo=5000000000.0 plo=-6 | 0.0001 | 0.0262 | met, lo_core extracted |
-| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.4309 | deg | fast band=0 flo=900000000.0 plo=-6 sample 4 | 0.0009 | 0.4309 | met, lo_core extracted |
-| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.8866 | deg | fast band=1 flo=2400000000.0 plo=-6 sample 4 | 0.0023 | 0.8866 | met, lo_core extracted |
-| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.499 | dBm | slow | -1.499 | -0.805 | met, lo_core extracted |
-| wanted-sideband level across the low band, model | at most 3 |  | dB |  |  |  | not measured |
-| wanted-sideband level across the high band, model | at most 3 |  | dB |  |  |  | not measured |
-| supply current, LO and baseband running | at most 60 | 52.661 | mA | typical | 52.661 | 52.661 | met, lo_core extracted |
-| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -151.48 | dBm/Hz | typical | -151.48 | -151.48 | met, lo_core extracted (stretch) |
-| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3672 | V | typical tramp=1e-07 | 0.781 | 1.3672 | met, lo_core extracted |
-| PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0458 |  | fast tramp=1e-07 | 1.0234 | 1.0458 | met, lo_core extracted |
-| least phase margin of the feedback loops | at least 45 | 75.996 | deg | fast | 75.996 | 76.751 | met, lo_core extracted |
-| least gain margin of the feedback loops | at least 10 | 26.317 | dB | fast | 26.317 | 29.316 | met, lo_core extracted |
-| model against transistors, sideband suppression at 2.4 GHz | at most 3 |  | dB |  |  |  | not measured |
-| trim register outputs that differ from its reference model, self-checking bench in Icarus | at most 0 |  |  |  |  |  | not measured |
-| trim register outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and design-rule violations of the trim register after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack of the routed trim register at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack of the routed trim register at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.3569 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | 0.9222 | 1.3569 | met, lo_core extracted |
-| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4333 | V | typical | 1.3758 | 1.4333 | met, lo_core extracted |
-| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.3773 | V | slow temp=-40 vdd=3.6 | 1.3773 | 1.3773 | met, lo_core extracted |
+| Row | Limit | Worst | Unit | Corner of the worst | Source | Status |
+|---|---|---|---|---|---|---|
+| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.057 | dBm | typical | schematic, lo_core extracted | met |
+| wanted sideband at every corner, same conditions | at least -13 | -4.254 | dBm | slow | schematic, lo_core extracted | met |
+| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 41.706 | dBc | slow sample 1 | schematic, lo_core extracted | met |
+| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -40.6 | dBc | fast sample 5 | schematic, lo_core extracted | met |
+| sideband suppression at the typical corner | at least 45 | 57.185 | dBc | typical | schematic, lo_core extracted | met (stretch) |
+| LO quadrature phase error, low band | at most 1.5 | 0.769 | deg | slow band=0 flo=1500000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO quadrature phase error, high band | at most 1.5 | 0.885 | deg | slow band=1 flo=5000000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, low band | at most 0.3 | 0.0118 | dB | fast band=0 flo=300000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, high band | at most 0.3 | 0.0262 | dB | fast band=1 flo=5000000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.5101 | deg | slow band=0 flo=900000000.0 plo=-6 sample 1 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.8583 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 1 | schematic, lo_core extracted | met |
+| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.519 | dBm | slow | schematic, lo_core extracted | met |
+| wanted-sideband level across the low band, model | at most 3 | 0.101 | dB | slow | model | met |
+| wanted-sideband level across the high band, model | at most 3 | 1.179 | dB | slow | model | met |
+| supply current, LO and baseband running | at most 60 | 52.677 | mA | typical | schematic, lo_core extracted | met |
+| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -151.35 | dBm/Hz | typical | schematic, lo_core extracted | met (stretch) |
+| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3673 | V | typical tramp=1e-07 | schematic, lo_core extracted | met |
+| PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0458 |  | fast tramp=1e-07 | schematic, lo_core extracted | met |
+| least phase margin of the feedback loops | at least 45 | 75.753 | deg | fast | schematic, lo_core extracted | met |
+| least gain margin of the feedback loops | at least 10 | 26.319 | dB | fast | schematic, lo_core extracted | met |
+| model against transistors, sideband suppression at 2.4 GHz | at most 3 | 1.271 | dB | fast | model | met |
+| trim register outputs that differ from its reference model, self-checking bench in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
+| trim register outputs still unknown after reset, in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
+| routing and design-rule violations of the trim register after the kit's stock OpenROAD flow | at most 0 | 0 |  | the flow's slow and fast Liberty | routed register | met |
+| worst setup or hold slack of the routed trim register at the slow corner, 5 % derate | at least 0 | 0.3745 | ns | the flow's slow and fast Liberty | routed register | met |
+| worst setup or hold slack of the routed trim register at the fast corner, 5 % derate | at least 0 | 0.0975 | ns | the flow's slow and fast Liberty | routed register | met |
+| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.357 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4332 | V | typical | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.3774 | V | slow temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
+| least span of the four feedthrough trim arrays, code 0 to 31 | at least 40 | 33.213 | uA | slow | schematic | missed |
+| smallest trim current step between adjacent codes, four arrays | at least 1.05 | 1.0671 | uA | slow | schematic | met |
+| largest trim current step between adjacent codes, four arrays | at most 1.95 | 2.1058 | uA | fast | schematic | missed |
+| least power-on reset pulse after vddl reaches 0.7 V, ramps of 1 us and 1 ms and a dip to 0.5 V | at least 100 | 1663.9 | ns | fast | schematic | met |
+| highest level of an open trim_rstn pin on its pull-down, 1 us vddl ramp | at most 0.3 | 0.1627 | V | slow | schematic | met |
 
 ## 3. Pins
 
@@ -101,7 +113,7 @@ is logic placed beside the core and is not part of the SPICE netlist.
 | band | input | 0 V selects the low band (0.3 to 1.5 GHz), VCC the high band (1.5 to 5 GHz) |
 | rfout | output | single-ended into 50 ohm, AC-coupled outside the macro |
 | vddl | supply | vdd_logic of the trim register and its power-on reset, 1.08 to 1.32 V |
-| trim_rstn | input | asynchronous reset of the trim register, low active, sets both codes to zero. The on-chip pull-down that holds an open pin low is planned and not yet in any netlist |
+| trim_rstn | input | asynchronous reset of the trim register, low active, sets both codes to zero. An on-chip pull-down (in circuit/trim_por.sp) holds an open pin low |
 | trim_senb | input | frame enable, low active; its rising edge copies a complete frame |
 | trim_sclk | input | shift clock, rising edge, at most 10 MHz; the last rising edge comes at least 100 ns before trim_senb rises |
 | trim_sdi | input | serial data, most significant bit first |
@@ -121,59 +133,77 @@ them, installs:
 - ngspice (45 was used) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout (0.30.8 was used), which runs the layout scripts with the kit's
   PCells.
-- Python 3 with NumPy, for the measurement code in measure/.
+- OpenVAF, which compiles the Verilog-A model into build/model/.
+- Icarus Verilog (iverilog and vvp), for the trim register's testbench.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform,
+  OpenROAD and Yosys, for the trim register's flow.
+- Python 3 with NumPy, for the measurement code in measure/, and Matplotlib
+  for `make plots` only.
 
 Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the chain bench at the typical corner and prints its figures |
-| `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py |
-| `make check` | runs the Python tests, draws lo_core, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
+| `make sim` | compiles the model and runs the chain bench at the typical corner, printing its figures |
+| `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py and extracts it |
+| `make check` | runs the Python tests, draws lo_core, compiles the model, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
-designing. CI runs .ci/run, which installs any missing system package, calls
-`make check` and prints its wall and CPU time. Three records are kept outside
-CI: `make crossings` runs the shortest bench of each block at the crossing
-corners, `make drive-edge` runs the low common-mode edge of the baseband drive
-range at every corner, and `make mismatch-record` runs 30 samples of the chain.
-doc/benches.rst gives their results.
+designing, and `make flow` runs the trim register's flow on its own. CI runs
+.ci/run, which installs any missing system package, calls `make check` and
+prints its wall and CPU time. Table 4 lists the records kept outside CI,
+whose results are in doc/benches.rst.
 
-Table 4 describes the repository.
+| Command | Record |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossing corners |
+| `make drive-edge` | the low common-mode edge of the baseband drive range at every corner |
+| `make mismatch-record` | 30 fixed-seed mismatch samples of the chain at typical |
+| `make model-sweep` | the model across both bands at both LO powers |
+| `make two-tone` | counter-intermodulation and output IP3 on the model |
+| `make trim-record` | the trim search on the model for the worst mismatch samples, each checked by transistor chain runs at 27 C and both temperature ends |
+| `make plots` | the datasheet's curves, doc/*.png, from the runs that tools/plots.py names under each plot |
+
+Table 5 describes the repository.
 
 | Path | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block, and the top level |
 | layout/ | klayout.db scripts that draw lo_core, the filter and the limiter, and their wiring helpers |
-| bench/ | ngspice testbenches and their Python post scripts |
+| model/ | the Verilog-A model of the modulator |
+| rtl/ | the trim register in SystemVerilog and its Icarus testbench |
+| flow/ | the trim register's OpenROAD flow script, its configuration and constraints |
+| bench/ | ngspice testbenches, their Python post scripts, and the model bench |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
 | tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners and the script that runs them |
-| tools/ | set-up, the CPU time of a run and the table of them, the mismatch record |
-| doc/ | design review, benches and notes on design failures |
+| crossings/, records/ | the configurations of the crossing corners and of the model records, and their scripts |
+| tools/ | set-up, the CPU time of a run and the table of them, report readers, the tables and plots of the datasheet |
+| doc/ | datasheet, design review, benches, model, trim register and notes on design failures |
 
 ## 5. Status
 
-That run ends with every binding row that is built met at the three corners
-with lo_core extracted: 19 of the 27 binding rows, three of them the
-project's own, and both stretch rows. The eight rows it cannot measure (the
-Verilog-A model's and the trim register's) are on the pending list, with the
-model, the datasheet, the trim DAC and two planned faults. The pending list
-also holds two open items of this project: the chain bench's 4 ps step, which
-a halved run moves by up to 0.18 dB on figures far inside their limits, and
-the stability bench's operating point at the slow_fast_passives crossing.
+In that run every binding row of the specification is met at the three
+corners, the model's three rows and the register's five among them, and so
+are both stretch rows. Two rows of the project's own miss: the trim arrays'
+span at slow and largest step at fast, because the unit follows the PTAT core
+current by design (doc/datasheet.rst, section 7.2). signoff therefore ends
+SIGNOFF OPEN for haute_quad, with both rows on the pending list, and SIGNOFF
+PASS for lo_core. The pending list also holds the chain bench's 4 ps step,
+the stability bench's operating point at the slow_fast_passives crossing, and
+the locked no_liberty reason that no longer holds.
 
 lo_core is drawn (layout/lo_core.py, 659.6 by 284.3 um, 187,498 um2) and
 signed off alone by signoff/lo_core.toml: DRC with the kit's deck, LVS, its
 extraction and its row (LO phase error at 2.4 GHz in the high band). Its
 view, doc/lo_core_layout.png, is a generated file made by `make layout-png`
-(tools/layout_png.py). Two planted faults run in CI: a filter stage wired with
-the opposite rotation (tests/faults/ppf_stage2_rotation.patch) and the Q
-limiter's output wires drawn 300 um longer than I's
-(tests/faults/q_output_wires.patch); lo_phase_high catches both.
+(tools/layout_png.py). Four planted faults run in CI and each is caught: a
+filter stage wired with the opposite rotation and the Q limiter's output
+wires drawn 300 um longer than I's (lo_core_phase_high of
+signoff/lo_core.toml), a 1 pF load on a mixer output (flatness_high, through
+the model), and a trim register that copies a frame of any length
+(logic_bench).
 
-The crossing corners, the 30-sample mismatch record, the settling and
-time-step runs and the CPU table are in doc/benches.rst. In the mismatch
-record the worst feedthrough is -41.2 dBc and the worst suppression 41.0 dBc,
-short of the project's aim of 45 dBc.
+That make check took 1481 s of wall time and 9295 s of user CPU time on eight
+cores, 154 CPU-minutes in its table of runs (doc/benches.rst, section 8).
+doc/datasheet.rst is the datasheet, with its curves made by `make plots`.
