@@ -4,9 +4,11 @@
 
 * Each enable is a standard-cell output, a level of 0 or vlogic behind
 * rdrive. Its 2.2 kohm is the slope of the Q fall delay of sg13g2_dfrbp_1
-* from 108 to 180 fF in the kit's typical Liberty (1.20 V, 25 C). trim_i and trim_q are signed codes from -31 to 31. A positive code
-* drives its magnitude on the p array and a negative one on the n array, and
-* the other array of the pair stays off, as the register's sign bit does.
+* from 108 to 180 fF in the kit's typical Liberty (1.20 V, 25 C).
+
+* trim_i and trim_q are signed codes from -31 to 31. A positive code drives
+* its magnitude on the p array and a negative one on the n array, and the
+* other array of the pair stays off, as the register's sign bit does.
 .subckt trim_register gnd
 + en_ip0 en_ip1 en_ip2 en_ip3 en_ip4 en_in0 en_in1 en_in2 en_in3 en_in4
 + en_qp0 en_qp1 en_qp2 en_qp3 en_qp4 en_qn0 en_qn1 en_qn2 en_qn3 en_qn4

@@ -44,7 +44,8 @@ xs4        src4       en4        gnd        gnd        sg13_lv_nmos  w=16u    l=
 xmc_ref    ib_trim    ib_trim    mgate      gnd        sg13_hv_nmos  w=8u     l=1u    ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u
 xm_ref     mgate      mgate      gnd        gnd        sg13_hv_nmos  w=16u    l=4u    ng=8   as=3.64p   ad=3.04p   ps=23.64u  pd=19.04u
 
-* the cascode gate line passes every collector node
+* The cascode gate line passes every collector node, whose 2 f_LO ripple
+* couples in through the cascodes' overlap, so it is decoupled by some 150 fF.
 xc_cgate   ib_trim    gnd                              cap_cmim      w=10u  l=10u
 
 * one array a Gm collector, en0 the 1.5 uA cell

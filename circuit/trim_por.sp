@@ -18,11 +18,12 @@ xmn_pull   trim_rstn  vddl       gnd        gnd        sg13_lv_nmos  w=0.15u  l=
 xmn_det    det_b      vddl       gnd        gnd        sg13_hv_nmos  w=1u     l=1u    ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
 * The strong load is on only while por_n is low, so once released the
-* detector holds until vddl falls to 0.53 to 0.75 V.
+* detector holds until vddl falls to 0.53 to 0.75 V. The weak hold is 0.2/1.5
+* and the strong load 1/4, which set those two trip points.
 xmp_hold   det_b      gnd        vddl       vddl       sg13_lv_pmos  w=0.2u   l=1.5u  ng=1   as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u
 xmp_load   det_b      por_n      vddl       vddl       sg13_lv_pmos  w=1u     l=4u    ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
-* inverter
+* inverter, the input devices of the kit's sg13g2_and2_1
 xmp_det    det        det_b      vddl       vddl       sg13_lv_pmos  w=0.84u  l=0.13u ng=1   as=0.2856p ad=0.2856p ps=2.36u   pd=2.36u
 xmn_det_i  det        det_b      gnd        gnd        sg13_lv_nmos  w=0.64u  l=0.13u ng=1   as=0.2176p ad=0.2176p ps=1.96u   pd=1.96u
 
@@ -38,6 +39,7 @@ xmn_delay  timer      det        gnd        gnd        sg13_lv_nmos  w=0.15u  l=
 
 * ---- output -----------------------------------------------------------------
 
+* sized as the detector's inverter
 xmp_out    por_n      timer      vddl       vddl       sg13_lv_pmos  w=0.84u  l=0.13u ng=1   as=0.2856p ad=0.2856p ps=2.36u   pd=2.36u
 xmn_out    por_n      timer      gnd        gnd        sg13_lv_nmos  w=0.64u  l=0.13u ng=1   as=0.2176p ad=0.2176p ps=1.96u   pd=1.96u
 

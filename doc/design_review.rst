@@ -273,9 +273,12 @@ above 50 GHz.
        (-34.4 dBc, 1.9 %) needs about 25 uA against a range of 15.5 uA.
      - serious
      - Units of 1.5 uA, 0 to 46.5 uA an array.
-     - trim_dac_range (trim_dac bench at every corner), and the trim search
-       on the model over the worst samples of the mismatch record, each
-       checked by one transistor chain run (``make trim-record``)
+     - trim_dac_range (trim_dac bench at every corner, 46.9 uA at typical
+       and 33.2 uA at slow, where the PTAT unit shrinks with the offset, so
+       the row is on the pending list), and the trim search on the model
+       over the worst three of 30 mismatch samples, each checked by
+       transistor chain runs (``make trim-record``, bench document section
+       11.1)
    * - 15
      - With vddl ramping or browning out and trim_rstn held high, the
        flip-flops wake at a random code, and a code of 15.5 uA on the I p
@@ -298,8 +301,11 @@ above 50 GHz.
        temperature as Vbe mismatch over rppd.
      - minor
      - The unit is a copy of the PTAT core current, delta-Vbe over rppd.
-     - trim_dac_step_min and trim_dac_step_max at the three corners, and the
-       trimmed feedthrough at -40 and 105 C in ``make trim-record``
+     - trim_dac_step_min and trim_dac_step_max at the three corners (the
+       step follows the PTAT current, 1.08 uA at slow and 2.11 uA at fast,
+       so trim_dac_step_max is on the pending list), and the trimmed
+       feedthrough at -40 and 105 C in ``make trim-record``, which stays at
+       -53.7 dBc or below
    * - 18
      - With trim_senb clocking the code register, a flow with one clock
        leaves the copy untimed, and a copy sampled on trim_sclk never
