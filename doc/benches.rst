@@ -946,6 +946,19 @@ an hour earlier with three more simulations beside it from other work took
 2624 s and 13139 s, so the CPU time per run rises by a third when the
 machine is overloaded.
 
+The clean-clone CI of commit eb32e5c (``HOME=$(mktemp -d) bash .ci/run`` on a
+fresh clone, 2026-12-22 18:56 UTC, the two configurations side by side) took
+1592 s of wall time and 10251 s of user CPU time for make check, with
+10180 s (169.7 CPU-minutes) in the table of runs: within the 180 CPU-minutes
+and 92 s over the 25 minutes. Every run took about a tenth more CPU time than
+in the tree an hour before (lo 2724 s against 2263 s, p1db 1381 s against
+1249 s), on a virtual machine whose speed varies with its host. signoff starts
+the runs in the order of the rows, so the p1db runs start once every chain
+and lo run has started (at 802 s), and the spec check ends at 1409 s on the
+p1db run of the project's row p1db_vce_cold_high_supply, which started at
+1076 s and took 333 s. signoff/pending lists the wall time as
+make_check_wall_time.
+
 The check before the trim DAC, in the clean-clone CI of commit 0000ac7, took
 1264 s and 8227 s (chain 3164 s, lo 1826 s, p1db 1105 s, ramp 998 s with the
 2 ns step, and 846 s for the two layout faults on lo_phase_high).

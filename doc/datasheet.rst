@@ -553,6 +553,8 @@ every check prints.
   point does not converge, so the loop margins are not measured there.
 - The locked limits give "no logic pins" as the reason for having no Liberty
   view, which no longer holds since the trim register has four.
+- make check took 1592 s of wall time in the clean-clone CI of commit eb32e5c,
+  over the 25 minutes allowed on eight cores (bench document, section 8).
 
 The following are limits of the design and its records that no row holds.
 

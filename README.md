@@ -205,5 +205,8 @@ the model), and a trim register that copies a frame of any length
 (logic_bench).
 
 That make check took 1481 s of wall time and 9295 s of user CPU time on eight
-cores, 154 CPU-minutes in its table of runs (doc/benches.rst, section 8).
+cores, 154 CPU-minutes in its table of runs. The clean-clone CI of commit
+eb32e5c, on the same machine while it ran slower, took 1592 s and 10251 s, so
+make check's wall time stands on the pending list against its 25 minutes
+(doc/benches.rst, section 8).
 doc/datasheet.rst is the datasheet, with its curves made by `make plots`.
