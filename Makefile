@@ -11,7 +11,7 @@ CONFIG   := signoff/haute_quad.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: setup sim check test layout layout-png signoff cpu bench mismatch-record crossings drive-edge flow model clean
+.PHONY: setup sim check test layout layout-png coupling signoff cpu bench mismatch-record crossings drive-edge flow model clean
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -66,6 +66,11 @@ layout: setup
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/lo_core.gds \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/lo_core_layout.png 1400
+
+# Coupling of the four filter outputs, one column a phase. It reads the
+# unreduced extraction, whose couplings are the extractor's own.
+coupling: layout
+	$(PYTHON) tools/coupling_table.py build/extracted/lo_core.spice
 
 # The configurations run side by side, since the drawn core's own run is
 # short, and their logs are printed in turn.
