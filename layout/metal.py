@@ -7,22 +7,25 @@ import pya
 # ---- layers -----------------------------------------------------------------
 
 LAYERS = {
-    "Activ":     (1, 0),
-    "Cont":      (6, 0),
-    "pSD":       (14, 0),
-    "Metal1":    (8, 0),
-    "Via1":      (19, 0),
-    "Metal2":    (10, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2":   (133, 0),
-    "TopMetal2": (134, 0),
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "pSD":         (14, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "Metal1":      (8, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -77,17 +80,24 @@ def vwire(cell, name, x, y1, y2, width):
 
 def cut_array(cell, lower, x1, y1, x2, y2):
     """Fill the overlap box of two metals with as many cuts as fit."""
-    name, size, space, below, above = CUTS[lower]
-    margin = max(below, above)
+    margin = max(CUTS[lower][3:])
     left, right = sorted((x1, x2))
     bottom, top = sorted((y1, y2))
-    room_x = right - left - 2 * margin
-    room_y = top - bottom - 2 * margin
+    cuts(cell, lower, left + margin, bottom + margin, right - margin, top - margin)
+
+
+def cuts(cell, lower, x1, y1, x2, y2):
+    """As many cuts above the metal lower as fit inside the box, centred."""
+    name, size, space, below, above = CUTS[lower]
+    left, right = sorted((x1, x2))
+    bottom, top = sorted((y1, y2))
+    room_x = right - left
+    room_y = top - bottom
     if room_x < size - 1e-9 or room_y < size - 1e-9:
         raise ValueError(f"no room for {name} in {left:.3f},{bottom:.3f} {right:.3f},{top:.3f}")
 
     def fit(room, gap):
-        return int((room - size) // (size + gap) + 1 + 1e-9)
+        return int((room - size + 1e-9) // (size + gap)) + 1
 
     # Arrays of more than three by three need the wider space.
     if name.startswith("Via"):
@@ -117,6 +127,23 @@ def via(cell, lower, upper, x1, y1, x2, y2):
         box(cell, METALS[index], x1, y1, x2, y2)
         if index < last:
             cut_array(cell, METALS[index], x1, y1, x2, y2)
+
+
+# ---- kit devices --------------------------------------------------------------
+
+def device(cell, name, x, y, rotation=0, **params):
+    """A PCell of SG13_dev with its origin at (x, y); parameters as strings such as '2u'."""
+    child = cell.layout().create_cell(name, "SG13_dev", {key: str(text) for key, text in params.items()})
+    if child is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}; is KLAYOUT_PATH set to the kit?")
+    place(cell, child, x, y, rotation)
+    return child
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    """An instance of child, mirrored about its x axis first if asked."""
+    trans = pya.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
 
 
 # ---- pins and labels --------------------------------------------------------
