@@ -368,6 +368,154 @@ Table 2b gives the figures of ``signoff sim signoff/haute_quad.toml trim_por
      - 0.748
      - 0.531
 
+3.10 Filter output coupling
+---------------------------
+
+``make coupling`` lists the capacitance from each of the four filter outputs
+of the extracted lo_core to every net that one output or more couples to by
+1 fF or more (tools/coupling_table.py). It reads build/extracted/lo_core.spice,
+the extractor's own netlist, since the reduced netlist that the benches
+simulate folds floating metal into its neighbours. The columns are the
+outputs in the order of the ring, and each line names a net as ppf_ip sees
+it: the nets of the other columns are renamed by turning the ring back to
+ppf_ip, so xppf_s2_ip in the column of ppf_qp is listed as xppf_s2_qn. The
+spread of a line is its largest value less its smallest, in percent of its
+mean.
+
+Table 2c gives the drawn core at commit 85031f4, whose layout is that of
+commit abddbb1, with I band switches outside the Q switches and the q_n
+output wire under the Metal5 stub of an i_n resistor row of stage 3.
+
+.. list-table:: Table 2c. Coupling of the filter outputs, before
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Net, from ppf_ip (fF)
+     - ppf_ip
+     - ppf_qp
+     - ppf_in
+     - ppf_qn
+     - Spread (%)
+   * - gnd
+     - 60.821
+     - 60.378
+     - 57.557
+     - 58.062
+     - 5.51
+   * - ppf_qp
+     - 6.178
+     - 6.109
+     - 6.856
+     - 5.957
+     - 14.32
+   * - ppf_in
+     - 7.690
+     - 7.783
+     - 7.690
+     - 7.783
+     - 1.21
+   * - ppf_qn
+     - 5.957
+     - 6.178
+     - 6.109
+     - 6.856
+     - 14.32
+   * - xppf_s2_qn
+     - 3.838
+     - 3.813
+     - 3.845
+     - 3.812
+     - 0.87
+   * - xlim_i_base_p
+     - 1.898
+     - 1.898
+     - 1.914
+     - 1.914
+     - 0.84
+   * - xppf_xsw3_ip_plate_b
+     - 1.611
+     - 1.600
+     - 1.600
+     - 1.600
+     - 0.68
+   * - xppf_low_band
+     - 1.154
+     - 0.642
+     - 0.514
+     - 0.642
+     - 86.75
+
+Table 2d gives the core after the outputs were moved to a band of their own
+in stage 3, the band switches were placed with one inner and one outer switch
+for each of I and Q, and the first track of the output bus was moved out of
+reach of the switch gate line. The design note "Filter output coupling and
+band switch placement" gives the causes. Both tables are from ``make
+coupling`` on 2026-12-22, the second on a draft of the commit that adds this
+section.
+
+.. list-table:: Table 2d. Coupling of the filter outputs, after
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Net, from ppf_ip (fF)
+     - ppf_ip
+     - ppf_qp
+     - ppf_in
+     - ppf_qn
+     - Spread (%)
+   * - gnd
+     - 62.995
+     - 62.810
+     - 60.575
+     - 60.556
+     - 3.95
+   * - ppf_qp
+     - 6.022
+     - 6.037
+     - 6.015
+     - 5.953
+     - 1.40
+   * - ppf_in
+     - 8.462
+     - 8.503
+     - 8.462
+     - 8.503
+     - 0.49
+   * - ppf_qn
+     - 5.953
+     - 6.022
+     - 6.037
+     - 6.015
+     - 1.40
+   * - xppf_s2_qn
+     - 3.828
+     - 3.813
+     - 3.847
+     - 3.812
+     - 0.92
+   * - xlim_i_base_p
+     - 1.898
+     - 1.898
+     - 1.901
+     - 1.901
+     - 0.14
+   * - xppf_xsw3_ip_plate_b
+     - 1.600
+     - 1.600
+     - 1.600
+     - 1.600
+     - 0.00
+
+Every line but ground spreads by 1.4 % or less. xppf_low_band, at 1.154 fF
+on ppf_ip and 0.514 to 0.642 fF on the others before, is now 0.592 fF on each
+output and drops out of the table. The ground line spreads by 3.95 %, because
+the p outputs carry 2.2 to 2.4 fF more than the n outputs. Their TopMetal1
+routes in lo_core jog 27.0 um to the limiter inputs and those of the n
+outputs 3.3 um, since the limiter's inputs are 27.7 um apart and the filter's
+outputs 4 um. The difference is the same for I and Q (ppf_ip and ppf_in
+together carry 0.2 fF more than ppf_qp and ppf_qn), so it does not tilt I
+against Q, and it will change with the limiter's input pins.
+
 4. Settling
 ===========
 

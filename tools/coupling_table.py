@@ -167,7 +167,8 @@ def plain(lines, outputs):
 
 
 def rst(lines, outputs, title):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", "", f"   * - Net, from {outputs[0]} (fF)"]
+    text = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 30 14 14 14 14 14", "",
+            f"   * - Net, from {outputs[0]} (fF)"]
     text += [f"     - {output}" for output in outputs] + ["     - Spread (%)"]
     for label, values in lines:
         text.append(f"   * - {label}")
