@@ -93,28 +93,38 @@ ip_idle   0         fb_idle_in dc 0 ac 0
 set num_threads=1
 set appendwrite
 
-op
-let supply = -1000*i(vvcc)
-echo "operating point: VR $&v(vr) V, idle VR $&v(vr_idle) V, supply $&supply mA"
+* The closed loops' operating point needs gmin stepping at every corner, and
+* each ac run would search for it again from scratch. It is found once and
+* written, and a copy of this deck with every node set to it (.nodeset) runs
+* the opened loops, whose operating points then converge directly.
+if $?closed_loop_op
+  save v(fb_out) v(fb_in) v(fb_idle_out) v(fb_idle_in) v(vcm_tap) v(vcm_base)
+  save v(pgate_drive) v(pgate) i(vp_rail) i(vp_idle) i(vp_vcm) i(vp_ptat)
 
-save v(fb_out) v(fb_in) v(fb_idle_out) v(fb_idle_in) v(vcm_tap) v(vcm_base)
-+ v(pgate_drive) v(pgate) i(vp_rail) i(vp_idle) i(vp_vcm) i(vp_ptat)
-
-* Each loop gets a voltage and then a current injection. The post script pairs
-* the plots in this order.
-foreach loop rail idle vcm ptat
-  alter vp_$loop acmag=1
-  ac dec 40 10 10g
-  alter vp_$loop acmag=0
-  write stability.raw
-  alter ip_$loop acmag=1
-  ac dec 40 10 10g
-  alter ip_$loop acmag=0
-  write stability.raw
-end
+* Each loop gets a voltage and then a current injection. The post script
+* pairs the plots in this order.
+  foreach loop rail idle vcm ptat
+    alter vp_$loop acmag=1
+    ac dec 40 10 10g
+    alter vp_$loop acmag=0
+    write stability.raw
+    alter ip_$loop acmag=1
+    ac dec 40 10 10g
+    alter ip_$loop acmag=0
+    write stability.raw
+  end
 
 * CPU time for the run table
-shell python3 $ROOT/tools/run_cpu.py
+  shell python3 $ROOT/tools/run_cpu.py
+else
+  op
+  write stability_op.raw
+  let supply = -1000*i(vvcc)
+  echo "operating point: VR $&v(vr) V, idle VR $&v(vr_idle) V, supply $&supply mA"
+  shell PYTHONPATH=$ROOT python3 -m measure.nodeset run.sp stability_op.raw stability_opened.sp
+  set closed_loop_op
+  source stability_opened.sp
+end
 .endc
 
 .end

@@ -215,6 +215,14 @@ diode-connected HBT would take in only the positive-feedback path through the
 eight-emitter device, whose gain stays below unity at a stable operating
 point, so that loop would have no crossing to read.
 
+The closed loops' operating point fails in Newton's method at every corner
+and is found by gmin stepping. The bench finds it once with ``op``, writes it,
+and sources a copy of its own deck in which measure/nodeset.py sets every node
+to that solution with ``.nodeset``. The ac runs of the copy then reach their
+operating points directly, so gmin stepping runs once a corner instead of
+nine times (design note "Stability bench operating point and the rppd vmax
+warnings").
+
 stability_post.py forms each loop gain with Tian's formula (measure/loop.py)
 and prints the margins of every loop on a line of its own, then the least of
 all as pm_deg and gm_db. The phase margin is the least of 180 degrees plus the
