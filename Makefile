@@ -20,15 +20,17 @@ setup:
 
 # ---- main job ---------------------------------------------------------------
 
-sim: setup model
+# Every bench simulates the reduced extraction of lo_core, so the layout is
+# drawn and extracted before any simulation, on a fresh clone too.
+sim: setup model layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0
 
 # one bench at one corner while designing: make bench BENCH=lo CORNER=slow
-bench: setup model
+bench: setup model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # 30 fixed-seed mismatch samples of the chain at typical, outside CI
-mismatch-record: setup model
+mismatch-record: setup model layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 30
 	$(PYTHON) tools/mismatch_record.py build/signoff/haute_quad.sim.chain/spec/values.csv
 

@@ -144,14 +144,14 @@ Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make sim` | compiles the model and runs the chain bench at the typical corner, printing its figures |
+| `make sim` | draws and extracts lo_core, compiles the model and runs the chain bench at the typical corner, printing its figures |
 | `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py and extracts it |
 | `make check` | runs the Python tests, draws lo_core, compiles the model, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
 designing, and `make flow` runs the trim register's flow on its own. CI runs
-.ci/run, which installs any missing system package, calls `make check` and
-prints its wall and CPU time. Table 4 lists the records kept outside CI,
+.ci/run, which installs any missing system package, calls `make sim` and then
+`make check`, and prints the wall and CPU time of each. Table 4 lists the records kept outside CI,
 whose results are in doc/benches.rst.
 
 | Command | Record |
@@ -173,7 +173,7 @@ Table 5 describes the repository.
 | model/ | the Verilog-A model of the modulator |
 | rtl/ | the trim register in SystemVerilog and its Icarus testbench |
 | flow/ | the trim register's OpenROAD flow script, its configuration and constraints |
-| bench/ | ngspice testbenches, their Python post scripts, and the model bench |
+| bench/ | ngspice testbenches, their Python post scripts, and the model benches |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
 | tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
