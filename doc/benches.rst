@@ -1015,61 +1015,80 @@ whose largest part comes from the area, and so the capacitance, of each
 limiter npn13G2; a larger limiter would cut it at the cost of LO current and
 filter load, and it is not done here.
 
-10. Model bench
-===============
+10. Model benches
+=================
 
-The model bench is a command bench (bench/model/run.py) that lists the leaf
-cells and the trim DAC, and simulates them through the header and netlist that
-signoff gives at each corner. Its transistor decks are derived from
-bench/chain.sp when the bench runs, so that they follow the top level's pins,
-and every run writes its deck, log and raw file in a folder of its own under
-the bench's run folder. The bench exits non-zero when a run fails or a figure
-cannot be measured.
+The model is measured and held by two command benches, model
+(bench/model/run.py) and model_agree (bench/model/agree.py). Each lists the
+leaf cells and the trim DAC, and simulates them through the header and
+netlist that signoff gives at each corner. Their transistor decks are derived
+from bench/chain.sp when the bench runs, so that they follow the top level's
+pins, and every run writes its deck, log and raw file in a folder of its own
+under the bench's run folder. Each bench exits non-zero when a run fails or a
+figure cannot be measured. The flatness rows read the model bench, which runs
+no transistor chain, so the planted mixer fault reruns only its block runs.
+The agreement row reads model_agree.
 
-Table 10 lists the runs of one corner.
+Table 10 lists the runs of each bench at one corner.
 
-.. list-table:: Table 10. Runs of the model bench at one corner
+.. list-table:: Table 10. Runs of the model benches at one corner
    :header-rows: 1
-   :widths: 24 46 30
+   :widths: 14 20 40 26
 
-   * - Run
+   * - Bench
+     - Run
      - Stimulus
      - Gives
-   * - chain
-     - bench/chain.sp as it stands to the end of its window, then the tones
-       faded out and the band point at 2.4 GHz (windows 0 to 3) with the Gm
-       collector currents saved
-     - chain ssb_dbc and wanted_dbm, LO quadrature, zt, Gm curve, carrier
-       offsets and output saturation at 2.4 GHz
-   * - six band points
-     - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 3.0 and
-       5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of 1/50
-       of an LO period
-     - LO quadrature and zt at each point
-   * - model, low and high band
+   * - model
+     - seven band points
+     - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 2.4, 3.0
+       and 5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of
+       1/50 of an LO period. At 2.4 GHz window 3 follows and the Gm
+       collector currents are saved
+     - LO quadrature and zt at each point, and at 2.4 GHz the Gm curve,
+       carrier offsets and output saturation
+   * - model
+     - model, low and high band
      - the model under the chain's stimulus at 7 and 8 LO frequencies
        (multiples of 20 MHz), 30 ns of settle and three baseband periods at
        a 1 ps step
-     - wanted sideband at each frequency, suppression at 2.4 GHz
+     - wanted sideband at each frequency
+   * - model_agree
+     - chain
+     - bench/chain.sp with a 30 ns settle to the end of its window, then the
+       tones faded out and the band point at 2.4 GHz (windows 0 to 3) with
+       the Gm collector currents saved
+     - chain ssb_dbc and wanted_dbm, and every model parameter at 2.4 GHz
+   * - model_agree
+     - model at 2.4 GHz
+     - the model with those parameters, 30 ns of settle and three baseband
+       periods at a 1 ps step
+     - model ssb_dbc and wanted_dbm
 
 flat_low_db and flat_high_db are the largest less the smallest wanted-sideband
 level of each band. ssb_agree_db is the magnitude of the model's suppression at
-2.4 GHz less the chain's. The model's parameters and their derivation are in
-the model document.
+2.4 GHz less the chain's, and wanted_agree_db the same for the wanted
+sideband. model_agree gives every high-band point the parameters of its one
+point, so that the model at 2.4 GHz reads them without interpolating. The
+model's parameters and their derivation are in the model document.
 
-The chain run settles 30 ns where bench/chain.sp settles 90 ns, because no
-mismatch offset drifts at a nominal corner. With 30 ns the chain's
+The chain run of model_agree settles 30 ns where bench/chain.sp settles 90 ns,
+because no mismatch offset drifts at a nominal corner. With 30 ns the chain's
 suppression moved by 0.001 dB at typical, 0.02 dB at slow and 0.50 dB at fast
 (78.26 to 77.76 dBc, near the numerical floor) against whole bench runs with
-90 ns made on the same tree, and the bench took 179 to 235 s of CPU time a
-corner against 262 to 358 s.
+90 ns made on the same tree.
 
-Table 11 gives the figures and CPU time of the model bench in ``make check``
-on 2026-12-22 at 18:12 UTC (working tree over commit f84e2bc), with the trim
-DAC, the schematic blocks and the extracted lo_core. The CPU time is that of
-the command, its runs included.
+Until the split the model bench was one bench, whose 2.4 GHz point rode on
+the chain run, so that the mixer fault reran a transistor chain at every
+corner. Table 11 gives the figures of both forms and their CPU time. The
+single bench ran as ``signoff sim signoff/haute_quad.toml model --corner
+typical,slow,fast -j 1`` on the tree of commit abddbb1, and the two benches
+as ``signoff sim signoff/haute_quad.toml model --corner typical,slow,fast``
+and the same for model_agree, on the draft of the commit that carries this
+section, all on 2026-12-22 on a machine shared with other simulations. The
+CPU time is that of the command, its runs included.
 
-.. list-table:: Table 11. Model bench figures
+.. list-table:: Table 11. Model bench figures before and after the split
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -1080,33 +1099,71 @@ the command, its runs included.
      - model ssb_dbc
      - ssb_agree_db
      - CPU time
-   * - typical
+   * - typical, one bench
      - 0.090
      - 1.098
-     - 57.18
-     - 57.35
+     - 57.184
+     - 57.346
      - 0.162
-     - 179 s (chain 97 s, band points 72 s)
-   * - slow
+     - 206 s (chain 110 s)
+   * - typical, split
+     - 0.090
+     - 1.096
+     - 57.184
+     - 57.346
+     - 0.162
+     - model 101 s, model_agree 103 s
+   * - slow, one bench
      - 0.101
      - 1.179
-     - 51.99
-     - 52.50
+     - 51.989
+     - 52.499
      - 0.510
-     - 235 s (chain 127 s, band points 98 s)
-   * - fast
+     - 226 s (chain 123 s)
+   * - slow, split
+     - 0.101
+     - 1.177
+     - 51.989
+     - 52.499
+     - 0.510
+     - model 159 s, model_agree 144 s
+   * - fast, one bench
      - 0.076
      - 1.055
-     - 77.76
-     - 76.49
+     - 77.757
+     - 76.486
      - 1.271
-     - 228 s (chain 127 s, band points 90 s)
+     - 220 s (chain 122 s)
+   * - fast, split
+     - 0.075
+     - 1.054
+     - 77.757
+     - 76.486
+     - 1.271
+     - model 128 s, model_agree 151 s
 
-With the mixer output loaded by 1 pF (the planted fault) a whole bench run at
-typical gave flat_high_db of 4.344 against 1.093 without it, and flat_low_db
-of 1.939, in a scratch copy of the tree before the 30 ns settle. In the same
-make check the faults check gave flat_high_db of 4.218 to 4.392 dB with it at
-the three corners, so flatness_high caught it at each.
+model_agree gives the suppression of the chain and of the model, and so the
+agreement, exactly as the single bench did, and a wanted-level disagreement
+of 0.054, 0.109 and 0.047 dB (typical, slow, fast). The flatness moved by at
+most 0.002 dB, because the model bench's 2.4 GHz point now settles 3 ns like
+the others. The model's own suppression and feedthrough at 2.4 GHz in the
+model bench, which no row reads, moved more (56.33 against 57.35 dBc and
+-77.6 against -56.7 dBc at typical), since its LO phase and carrier offsets
+now come from that short run. The CPU times of the split benches were taken
+while other simulations ran, and the block runs took 90 to 147 s against 85
+to 94 s before, so the times compare within each run only.
+
+With the mixer output loaded by 1 pF (the planted fault) the model bench
+gave flat_high_db of 4.349, 4.219 and 4.395 dB at typical, slow and fast,
+against 1.096, 1.177 and 1.054 dB without it, so flatness_high catches the
+fault at every corner with the block runs alone. flat_low_db rose to 1.938,
+2.388 and 1.500 dB, inside its 3 dB. These runs were ``signoff sim
+signoff/haute_quad.toml model --corner typical,slow,fast -j 1`` on a copy of
+the draft of the commit that carries this section with
+tests/faults/mixer_output_load.patch applied, on 2026-12-22, and took 99 to
+169 s of CPU time a corner. The faults check of ``signoff run`` itself was
+not run, because without the spec check beside it its clean comparison runs
+every row again.
 
 11. Model records
 =================
@@ -1251,7 +1308,8 @@ planned for.
 ----------------
 
 model_sweep derives the model's parameters from the model bench's block runs at
-its corner, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
+its corner, its 2.4 GHz point riding on a transistor chain run as in
+model_agree, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
 and then runs the model at the model bench's sweep frequencies, seven in the low
 band and eight in the high band, with 30 ns of settle and three periods of the
 60 MHz baseband. The extraction here keeps the chain bench's 90 ns settle.

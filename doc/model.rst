@@ -104,13 +104,16 @@ the transistor netlist of that corner (section 10 of the benches document).
 Each band-point run holds the baseband at its common mode in window 0, steps
 the I pair by 0.2 V in window 1 and the Q pair by 0.2 V in window 2, and at
 2.4 GHz steps the I pair to 0.8 V in window 3. Each window is whole LO
-periods. The 2.4 GHz point runs on inside the transistor chain run after the
-chain's own window. That run settles 30 ns rather than the chain bench's
-90 ns, which only its mismatch samples need: at the three nominal corners the
-shorter settle moved the chain's suppression by 0.02 dB at typical and slow
-and by 0.5 dB at fast, near 78 dBc. The other
-points settle three periods and at least 3 ns, enough for the conversion but
-not for the last hundredth of a degree of the quadrature.
+periods. Every point settles three periods and at least 3 ns, enough for the
+conversion but not for the last hundredth of a degree of the quadrature.
+
+The model_agree bench holds the model against the transistor chain at 2.4 GHz.
+Its 2.4 GHz point runs on inside the transistor chain run after the chain's
+own window and gives every parameter of the model there. That run settles
+30 ns rather than the chain bench's 90 ns, which only its mismatch samples
+need: at the three nominal corners the shorter settle moved the chain's
+suppression by 0.02 dB at typical and slow and by 0.5 dB at fast, near
+78 dBc.
 
 The quadrature of the model is the phase of the limiter outputs. The Q path's
 conversion against the I path's under a DC step was tried as the quadrature

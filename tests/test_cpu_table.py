@@ -135,6 +135,18 @@ class CommandBench(unittest.TestCase):
         self.assertEqual(len(runs), 2)
         self.assertAlmostEqual(sum(runs.values()), 118.25 + 89.1)
 
+    def test_model_benches_side_by_side(self):
+        for bench, script, seconds in (("model", "run", "101.18"), ("model_agree", "agree", "103.27")):
+            folder = self.folder / "spec" / bench / "typical"
+            (folder / "point_high_2400").mkdir(parents=True)
+            (folder / "point_high_2400" / "run.log").write_text("ngspice cpu time 13.20 s\n")
+            (folder / "command.log").write_text(f"flat_high_db = 1.096\ncommand cpu time {seconds} s\n")
+            (folder / "command.log.cmd").write_text(f"cd /work && bash -e -c 'python3 bench/model/{script}.py'\n")
+        runs = dict(collect([self.folder]))
+        self.assertEqual(len(runs), 4)
+        self.assertAlmostEqual(runs[str(self.folder / "spec/model_agree/typical")], 103.27)
+        self.assertAlmostEqual(sum(runs.values()), 118.25 + 89.1 + 101.18 + 103.27)
+
     def test_command_without_time_fails(self):
         (self.command / "command.log").write_text("violations = 0\n")
         with self.assertRaises(TableError):

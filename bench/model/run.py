@@ -27,10 +27,10 @@ from tools.run_cpu import COMMAND_LINE, own_seconds
 
 # ---- conditions ---------------------------------------------------------------
 
-# band, LO frequency
+# band, LO frequency, and the label of each point's model parameters
 BAND_POINTS = ((0, 0.3e9), (0, 0.9e9), (0, 1.5e9),
                (1, 1.5e9), (1, 2.4e9), (1, 3.0e9), (1, 5.0e9))
-LABELS = ("l1", "l2", "l3", "h1", "h2", "h3", "h4")
+LABELS = dict(zip(BAND_POINTS, ("l1", "l2", "l3", "h1", "h2", "h3", "h4")))
 
 # baseband steps, peak differential
 STEP_V = 0.2
@@ -41,7 +41,6 @@ LARGE_V = 0.8
 SWEEP = {0: (0.3e9, 0.5e9, 0.7e9, 0.9e9, 1.1e9, 1.3e9, 1.5e9),
          1: (1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9, 4.5e9, 5.0e9)}
 MODEL_SETTLE = 30e-9
-CHAIN_SETTLE = "30n"
 MODEL_PERIODS = 3
 R_OUT = 50.0
 
@@ -130,11 +129,16 @@ def current_steps(windows, stage):
             curve(stage["gm_q"], on_q["v_q"]) - curve(stage["gm_q"], zero["v_q"]))
 
 
-def parameters(points, chain_point):
-    """Model parameters from the measured band points, and a log of the intermediate values."""
-    stage = gm_stage(points[chain_point][1])
+def parameters(points, reference):
+    """Model parameters from the measured band points, and a log of the intermediate values.
+
+    The reference point is the one run with the Gm currents saved and the large
+    step, which give the Gm curve, the carrier offsets and the saturation.
+    """
+    stage = gm_stage(points[reference][1])
     values, notes = dict(stage), []
-    for label, ((band, frequency), (lo, windows)) in zip(LABELS, points.items()):
+    for (band, frequency), (lo, windows) in points.items():
+        label = LABELS[band, frequency]
         zero, on_i, on_q = windows[:3]
         step_i, step_q = current_steps(windows, stage)
         conv_i = conversion(on_i["carrier"], zero["carrier"], step_i)
@@ -146,7 +150,7 @@ def parameters(points, chain_point):
                      f"{lo.amplitude_db:+.4f} dB, DC-stepped paths {paths.phase_deg:+.4f} deg "
                      f"{paths.amplitude_db:+.4f} dB, conversion {20 * math.log10(abs(conv_i)):.3f} dBohm")
 
-        if (band, frequency) == chain_point:
+        if (band, frequency) == reference:
             large = windows[3]
             offset_i, offset_q = offsets(zero["carrier"], conv_i, conv_q)
             large_i = large["gm_i"] - zero["gm_i"]
@@ -209,55 +213,74 @@ def chain_figures(folder):
         raise BenchError(f"chain_post printed {error}") from None
 
 
-# ---- main ---------------------------------------------------------------------
+# ---- block runs -----------------------------------------------------------------
 
-def extract(run, header, netlist):
-    """Block runs at this corner; returns the parameters and the chain's figures."""
-    netlist_text = Path(netlist).read_text()
-    top = run / "haute_quad_top.sp"
-    top.write_text(decks.top_level(ROOT, netlist_text))
-    # The chain bench settles 90 ns because its mismatch samples drift that
-    # long. No offset drifts at a nominal corner, so this run settles 30 ns,
-    # which moved the suppression by 0.02 dB at typical and slow and by
-    # 0.5 dB near 78 dBc at fast, and saves a third of the bench.
-    chain = decks.with_settle(decks.chain_deck(ROOT, header, netlist, top), CHAIN_SETTLE)
-    return extract_chain(run, chain, netlist_text, top)
+def reference_point(chain):
+    """The band point at the chain deck's LO, which must be one of the high band's."""
+    point = (1, decks.parameter(chain, "flo"))
+    if point not in BAND_POINTS or decks.parameter(chain, "band") != 1:
+        raise BenchError("the chain runs at no high-band point of the model")
+    return point
 
 
-def extract_chain(run, chain, netlist_text, top):
-    """Block runs of a chain deck, which may carry other test conditions than bench/chain.sp."""
+def block_runs(run, chain, netlist_text, top, on_chain):
+    """Band-point runs of a chain deck, which may carry other test conditions than bench/chain.sp.
+
+    The reference point, at the chain's LO, saves the Gm currents and adds the
+    large step. With on_chain it rides on the chain run, past the chain's own
+    window, and the chain's figures are returned as well; otherwise it is a
+    short run like the other points and no chain runs.
+    """
     devices = decks.gm_devices(netlist_text, top.read_text(), decks.instance_of(chain, "haute_quad"))
     dut = decks.instance_of(chain, "haute_quad")
     saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
     saves += [f"v({dut}.{net})" for net in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
     currents = [path for paths in devices.values() for path in paths]
+    reference = reference_point(chain)
 
-    # the rows' band point rides on the chain run, past the chain's own window
-    chain_point = (1, decks.parameter(chain, "flo"))
-    if chain_point not in BAND_POINTS or decks.parameter(chain, "band") != 1:
-        raise BenchError("the chain runs at no high-band point of the model")
-    release = decks.parameter(chain, "settle") + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb")
-    plans = {chain_point: decks.plan(chain_point[1], 1, True, after=release)}
-    jobs = {chain_point: (run / "chain", decks.chain_point_deck(chain, plans[chain_point], STEP_V, LARGE_V,
-                                                                 saves + currents, dut), ["chain.raw"])}
+    plans, jobs = {}, {}
     for band, frequency in BAND_POINTS:
-        if (band, frequency) == chain_point:
-            continue
-        plan = decks.plan(frequency, band, False)
-        plans[band, frequency] = plan
         name = f"point_{'high' if band else 'low'}_{frequency / 1e6:.0f}"
-        deck = decks.band_point_deck(chain, band, frequency, plan, STEP_V, LARGE_V, saves, ROOT)
-        jobs[band, frequency] = (run / name, deck, ["point.raw"])
+        if (band, frequency) != reference:
+            plan = decks.plan(frequency, band, False)
+            deck = decks.band_point_deck(chain, band, frequency, plan, STEP_V, LARGE_V, saves, ROOT)
+        elif on_chain:
+            release = (decks.parameter(chain, "settle")
+                       + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb"))
+            plan = decks.plan(frequency, band, True, after=release)
+            deck = decks.chain_point_deck(chain, plan, STEP_V, LARGE_V, saves + currents, dut)
+            name = "chain"
+        else:
+            plan = decks.plan(frequency, band, True)
+            deck = decks.band_point_deck(chain, band, frequency, plan, STEP_V, LARGE_V, saves + currents, ROOT)
+        plans[band, frequency] = plan
+        jobs[band, frequency] = (run / name, deck, ["chain.raw" if name == "chain" else "point.raw"])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(simulate, *job) for key, job in jobs.items()}
         seconds = {key: future.result() for key, future in futures.items()}
 
     points = {key: measure_point(jobs[key][0] / jobs[key][2][0], plans[key],
-                                 devices if key == chain_point else None, dut)
+                                 devices if key == reference else None, dut)
               for key in BAND_POINTS}
-    values, notes = parameters(points, chain_point)
-    return values, notes, chain_figures(run / "chain"), seconds
+    values, notes = parameters(points, reference)
+    figures = chain_figures(run / "chain") if on_chain else None
+    return values, notes, figures, seconds
+
+
+def extract_chain(run, chain, netlist_text, top):
+    """Block runs with the reference point on a chain run; returns the chain's figures too."""
+    return block_runs(run, chain, netlist_text, top, True)
+
+
+def extract(run, header, netlist):
+    """Block runs at this corner, none of them a chain run."""
+    netlist_text = Path(netlist).read_text()
+    top = run / "haute_quad_top.sp"
+    top.write_text(decks.top_level(ROOT, netlist_text))
+    chain = decks.chain_deck(ROOT, header, netlist, top)
+    values, notes, _, seconds = block_runs(run, chain, netlist_text, top, False)
+    return values, notes, seconds, chain
 
 
 def model_figures(run, conditions, values):
@@ -267,30 +290,37 @@ def model_figures(run, conditions, values):
         results[band], seconds[band] = sweep(run / f"model_{'high' if band else 'low'}", conditions,
                                              values, band, frequencies)
         levels[band] = [result.wanted_dbm for result in results[band]]
-    at_chain = results[1][SWEEP[1].index(2.4e9)]
-    return levels, at_chain, seconds
+    return levels, results, seconds
+
+
+# ---- main ---------------------------------------------------------------------
+
+def corner_environment():
+    """Run folder, header, netlist and corner that signoff gives a command bench."""
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"{error} is not set; the bench runs under signoff") from None
+    return run, header, netlist, os.environ.get("SIGNOFF_CORNER", "")
+
+
+def cpu_note(seconds):
+    return "# CPU time: " + ", ".join(f"{key if isinstance(key, str) else key[1] / 1e9}: {value:.1f} s"
+                                      for key, value in seconds.items())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model bench: parameters at a corner, then model sweeps")
     parser.parse_args(argv)
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except KeyError as error:
-        print(f"model: {error} is not set; the bench runs under signoff", file=sys.stderr)
-        return 1
-    try:
-        values, notes, chain, seconds = extract(run, header, netlist)
+        run, header, netlist, corner = corner_environment()
+        values, notes, seconds, chain = extract(run, header, netlist)
         write_parameters(run / "model.params", values, corner)
-        conditions = decks.chain_parameters(decks.chain_deck(ROOT, header, netlist, run / "haute_quad_top.sp"))
-        levels, at_chain, model_seconds = model_figures(run, conditions, values)
-        if "ssb_dbc" not in chain or "wanted_dbm" not in chain:
-            raise BenchError("the chain run gave no suppression")
+        levels, results, model_seconds = model_figures(run, decks.chain_parameters(chain), values)
         flat_low, flat_high = spread(levels[0]), spread(levels[1])
-        agreement = abs(at_chain.ssb_dbc - chain["ssb_dbc"])
-    except (OSError, RawError, MeasureError, KeyError, decks.DeckError, BenchError) as error:
+        at_reference = results[1][SWEEP[1].index(reference_point(chain)[1])]
+    except (OSError, RawError, MeasureError, KeyError, ValueError, decks.DeckError, BenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -299,16 +329,12 @@ def main(argv=None):
     for band, frequencies in SWEEP.items():
         print(f"# model, band {band}: " + ", ".join(f"{frequency / 1e9:.1f} GHz {level:.3f} dBm"
                                                   for frequency, level in zip(frequencies, levels[band])))
-    print("# CPU time: " + ", ".join(f"{key if isinstance(key, str) else key[1] / 1e9}: {value:.1f} s"
-                                     for key, value in seconds.items()))
-    print(f"chain_ssb_dbc = {chain['ssb_dbc']:.3f}")
-    print(f"chain_wanted_dbm = {chain['wanted_dbm']:.3f}")
-    print(f"model_ssb_dbc = {at_chain.ssb_dbc:.3f}")
-    print(f"model_wanted_dbm = {at_chain.wanted_dbm:.3f}")
-    print(f"model_lo_ft_dbc = {at_chain.lo_ft_dbc:.3f}")
+    print(cpu_note(seconds | {f"model band {band}": value for band, value in model_seconds.items()}))
+    print(f"model_ssb_dbc = {at_reference.ssb_dbc:.3f}")
+    print(f"model_wanted_dbm = {at_reference.wanted_dbm:.3f}")
+    print(f"model_lo_ft_dbc = {at_reference.lo_ft_dbc:.3f}")
     print(f"flat_low_db = {flat_low:.3f}")
     print(f"flat_high_db = {flat_high:.3f}")
-    print(f"ssb_agree_db = {agreement:.3f}")
     print(COMMAND_LINE.format(own_seconds()))
     return 0
 
