@@ -12,9 +12,10 @@ haute-quad ramp: supply ramp-up with the bias current in both orders, then full 
 .param tlate={tdelay+tramp+1u}
 .param tsignal=35u
 .param window=8n
-* The ramps take a 5 ns largest step. The eight sign-off runs gave every
-* figure of a 2 ns step to the printed digit in less than half the time.
-.param maxstep=5n
+* The ramps take a 10 ns largest step. In the eight sign-off runs it gave
+* every figure of a 5 ns step, which gave those of a 2 ns step, to the
+* printed digit.
+.param maxstep=10n
 .param sigstep=4p
 .csparam tmax={maxstep}
 .csparam tramps={tsignal}

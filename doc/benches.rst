@@ -76,13 +76,13 @@ architecture's simulation budget.
    * - p1db
      - op1db_dbm, vce_max_v
      - 2.4 GHz LO at -6 dBm, baseband stepped through 0.1, 0.4, 0.6, 0.8 and
-       1.0 V peak differential in one run, each step 25 ns of settling and
+       1.0 V peak differential in one run, each step 20 ns of settling and
        one baseband period, the first 5 ns more. 8 ps largest step.
      - 191 s (typical)
      - 9 min
    * - ramp
      - vce_max_v (four values), ptat_ratio (two values)
-     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 5 ns
+     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 10 ns
        largest step. Then, from the operating point, LO at 2.4 GHz and
        0 dBm and baseband held at its peak, for 8 ns at a 4 ps step.
      - 137 s (fast, 100 ns ramp)
@@ -409,10 +409,10 @@ Table 3 lists the settles and the largest move of each figure.
      - wanted_dbm below 0.001 dB, icc_ma 0.001 mA, lo_ft_dbc 0.006 dB and
        ssb_dbc 0.012 dB (sample 2), over the rule
    * - p1db
-     - 5 ns lead and 25 ns a step
-     - ``--at settle=7.5e-8 --at lead=1.5e-8``
-     - op1db_dbm 0.002 dB, wanted sideband of a step 0.001 dB, vce_max_v
-       0.1 mV
+     - 5 ns lead and 20 ns a step
+     - ``--at settle=6e-8 --at lead=1.5e-8``
+     - op1db_dbm 0.006 dB, wanted sideband of a step 0.002 dB, vce_max_v
+       0.4 mV
 
 The lo runs were ``signoff sim signoff/haute_quad.toml lo --corner typical
 --samples 5`` against the same with ``--at band=0 --at flo=3e8,9e8,1.5e9
@@ -442,6 +442,17 @@ signoff/lo_core.toml, with its 5 ns settle, moved by at most 0.016 degree and
 0.005 dB with 15 ns at the three corners (``signoff sim signoff/lo_core.toml
 lo_core --corner slow,typical,fast --at settle=5e-9,1.5e-8``, same tree and
 date).
+
+The p1db bench settled 25 ns a step until the settle was shortened to cut its
+CPU time. ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
+vdd=3.3 --at temp=27 --at settle=2e-8`` against the same with ``--at
+settle=6e-8 --at lead=1.5e-8``, on 2026-12-22 on the extracted core of
+commit abddbb1, moved the compression point from -1.0981 to -1.1039 dBm, the
+wanted sideband of a step by at most 0.0021 dB and vce_max_v by 0.4 mV. A
+15 ns settle broke the rule: tripled, it moved the compression point by
+0.0110 dB (-1.0965 against -1.1075 dBm). Against the 25 ns settle the 20 ns
+one moved the compression point by 0.003 dB and vce_max_v by 0.2 mV. A run
+takes 12 % less simulated time, 188 ns against 213 ns.
 
 The suppression of chain sample 2 breaks the rule by 0.002 dB. Its record
 with the tripled settle shows it at 47.980 dBc from 90 to 100 ns and rising by
@@ -486,8 +497,8 @@ Table 4 lists the steps and the largest move of each figure.
      - op1db_dbm 0.011 dB, wanted sideband of a step 0.015 dB, vce_max_v
        0.5 mV
    * - ramp
+     - 10 ns
      - 5 ns
-     - 2 ns
      - vce_max_v and ptat_ratio unchanged to the printed digit (four
        decimals) in all eight runs of the sign-off
    * - drive
@@ -502,6 +513,16 @@ ramp --corner typical --at vdd=3.3 --at temp=27 --at tramp=1e-7,1e-5`` and
 ``signoff sim crossings/haute_quad.toml drive --corner fast --at bbcm=1.5
 --at bbpeak=0.8,1.0``, each with and without the halved step.
 
+A 16 ps step was tried on the p1db bench to cut its CPU time. With the 25 ns
+settle of that date it moved the compression point by 0.033 dB (-1.134
+against -1.101 dBm) and the wanted sideband of a step by at most 0.025 dB
+against 8 ps, within the rule, but the run took no less CPU time (328 s
+against 287 s, each beside other simulations), because the truncation error
+and not the largest step sets the step there. The bench keeps 8 ps. The runs
+were ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
+vdd=3.3 --at temp=27 --at maxstep=1.6e-11`` and the same without the step,
+on 2026-12-22 on the tree of commit abddbb1.
+
 The ramp's step was 2 ns until the trim DAC added a quarter to the CPU time
 of every transistor run. The eight ramp runs of the sign-off were then run
 again at 5 ns (``signoff sim signoff/haute_quad.toml ramp`` on a copy of
@@ -510,6 +531,17 @@ commit f84e2bc with the larger step, 2026-12-22) against the same runs at
 and both ptat_ratio values came out the same to the printed digit, and a run
 took 80 to 88 s against 174 to 212 s. The 2 ns step had itself been halved
 to 1 ns with a move of 0.1 mV.
+
+The step was then doubled to 10 ns. ``signoff sim signoff/haute_quad.toml
+ramp --at maxstep=1e-8`` against ``signoff sim signoff/haute_quad.toml
+ramp``, both on 2026-12-22 on the tree of commit abddbb1, gave every
+vce_max_v of the four analyses and both ptat_ratio values of all eight runs
+the same to the printed digit. Only the name of the device with the largest
+Vce changed in some runs, between lo_core devices of equal Vce. The eight
+runs took 505 s of CPU time against 612 s (55.6 to 76.9 s a run against
+72.5 to 82.9 s), on a machine shared with other simulations. The ramps'
+steps are mostly set by the truncation error, so the larger step saves less
+than half.
 
 The chain's 4 ps step fails the rule by its feedthrough under mismatch,
 which moved by 0.274 dB in sample 4, 0.113 dB in sample 5 and 0.102 dB in
