@@ -23,6 +23,7 @@ haute-quad lo: LO quadrature at the limiter outputs
 .csparam tstep={1/(points*flo)}
 .csparam tstop={settle+periods/flo}
 .csparam tstart={settle-0.1/flo}
+.csparam truncation={band > 0.5 ? 7 : 1}
 
 * supply, bias current and band
 vvcc    vcc      0       {vdd}
@@ -62,9 +63,11 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout vddl
 
 .control
 set num_threads=1
-* A truncation-error tolerance of 1 rather than 7 keeps the LO followers
-* from stalling the step at the fast corner, 0.3 GHz and 0 dBm.
-option method=gear reltol=1e-4 trtol=1
+* In the low band a truncation-error tolerance of 1 rather than 7 keeps the
+* LO followers from stalling the step at the fast corner, 0.3 GHz and 0 dBm.
+* The high band keeps the default of 7, which moved the phase error by at
+* most 0.023 degree against 1 and takes a quarter less CPU time there.
+option method=gear reltol=1e-4 trtol=$&truncation
 save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)
 + v(xdut.xlo_core.xlim_i_base_p) v(xdut.xlo_core.xlim_i_base_n)

@@ -487,7 +487,7 @@ Table 4 lists the steps and the largest move of each figure.
      - wanted_dbm 0.003 dB, icc_ma 0.001 mA, ssb_dbc 0.061 dB (sample 5),
        lo_ft_dbc 0.274 dB (sample 4, -49.8 dBc), over the rule
    * - lo
-     - a hundredth of a period
+     - a hundredth of a period, trtol of 1 (low band) and 7 (high band)
      - ``--at points=200``
      - phase_err_deg 0.036 degree (0.3 GHz, 0 dBm), amp_imb_db 0.0005 dB,
        lo_swing_v 0.3 mV
@@ -505,6 +505,27 @@ Table 4 lists the steps and the largest move of each figure.
      - a hundredth of a period
      - ``--at points=200``
      - vce_max_v below 0.1 mV at 0.8 and 1.0 V peak, fast corner
+
+The lo bench ran with a truncation-error tolerance (trtol) of 1 in both bands
+until the high band was given the default of 7, which lets the truncation
+error set longer steps where the hundredth of a period does not bind (up to
+3 GHz). ``signoff sim signoff/haute_quad.toml lo --samples 0 --at band=1 --at
+flo=1.5e9,3e9,5e9 --at plo=-6,0`` and ``signoff sim signoff/haute_quad.toml lo
+--samples 5 --at band=1 --at flo=2.4e9 --at plo=-6``, each with the tolerance
+of 1 on the tree of commit abddbb1 and with 7 on the draft of the commit that
+carries this paragraph, both on 2026-12-22, cover every high-band run of the
+sign-off at the three corners (36 runs). The finer tolerance of 1 moved
+phase_err_deg by at most 0.023 degree (slow, 1.5 GHz, 0 dBm, 0.0059 against
+0.0293 degree), amp_imb_db by at most 0.0005 dB and lo_swing_v by at most
+2.1 mV, and lim_in_dc_min_v by less than 0.1 mV. The 36 runs took 786 s of
+CPU time against 1042 s, beside other simulations. In the low band the
+tolerance of 1 stays, since with 7 the run at fast, 0.3 GHz and 0 dBm still
+stopped with "Timestep too small" at 1.6 ns on the PTAT core's HBT (``signoff
+sim`` of a scratch copy of the lo deck whose tolerance is a parameter, same
+date and tree). Fifty points a period in the high band as well would have
+cut the CPU time to 580 s, but halving its step back to 100 points a period,
+with the same tolerance, moved the phase error by up to 0.078 degree
+(typical, 1.5 GHz, 0 dBm), over the rule, so it was dropped.
 
 The chain and lo runs are those of section 4 with the halved step. The p1db,
 ramp and drive runs were ``signoff sim signoff/haute_quad.toml p1db --corner
