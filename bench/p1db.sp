@@ -13,11 +13,9 @@ haute-quad p1db: output compression at 2.4 GHz with the baseband stepped in one 
 * amplitude steps, peak differential per pair, one baseband period each. The
 * first window opens after lead plus settle. After each later step the balun's
 * coupling and gate bias and the devices' self-heating move the output for some
-* 30 ns. A 20 ns settle reads the compression point within 0.006 dB of three
-* times that settle, and 15 ns within 0.011 dB, over the 0.01 dB rule. The run
-* goes 0.1 ns past the last window, because tran gets the stop time rounded to
-* six digits.
-.param steps=5 lead=5n settle=20n periods=1 maxstep=8p
+* 30 ns, so every step settles 25 ns. The run goes 0.1 ns past the last window,
+* because tran gets the stop time rounded to six digits.
+.param steps=5 lead=5n settle=25n periods=1 maxstep=8p
 .param dwell={settle+periods/fbb}
 .param amp1=0.1 amp2=0.4 amp3=0.6 amp4=0.8 amp5=1.0
 .param edge=0.5n

@@ -76,7 +76,7 @@ architecture's simulation budget.
    * - p1db
      - op1db_dbm, vce_max_v
      - 2.4 GHz LO at -6 dBm, baseband stepped through 0.1, 0.4, 0.6, 0.8 and
-       1.0 V peak differential in one run, each step 20 ns of settling and
+       1.0 V peak differential in one run, each step 25 ns of settling and
        one baseband period, the first 5 ns more. 8 ps largest step.
      - 191 s (typical)
      - 9 min
@@ -409,10 +409,10 @@ Table 3 lists the settles and the largest move of each figure.
      - wanted_dbm below 0.001 dB, icc_ma 0.001 mA, lo_ft_dbc 0.006 dB and
        ssb_dbc 0.012 dB (sample 2), over the rule
    * - p1db
-     - 5 ns lead and 20 ns a step
-     - ``--at settle=6e-8 --at lead=1.5e-8``
-     - op1db_dbm 0.006 dB, wanted sideband of a step 0.002 dB, vce_max_v
-       0.4 mV
+     - 5 ns lead and 25 ns a step
+     - ``--at settle=7.5e-8 --at lead=1.5e-8``
+     - op1db_dbm 0.002 dB, wanted sideband of a step 0.001 dB, vce_max_v
+       0.1 mV
 
 The lo runs were ``signoff sim signoff/haute_quad.toml lo --corner typical
 --samples 5`` against the same with ``--at band=0 --at flo=3e8,9e8,1.5e9
@@ -443,16 +443,20 @@ signoff/lo_core.toml, with its 5 ns settle, moved by at most 0.016 degree and
 lo_core --corner slow,typical,fast --at settle=5e-9,1.5e-8``, same tree and
 date).
 
-The p1db bench settled 25 ns a step until the settle was shortened to cut its
-CPU time. ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
+Shorter p1db settles were tried to cut its CPU time, and none is used. At
+typical, ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
 vdd=3.3 --at temp=27 --at settle=2e-8`` against the same with ``--at
-settle=6e-8 --at lead=1.5e-8``, on 2026-12-22 on the extracted core of
-commit abddbb1, moved the compression point from -1.0981 to -1.1039 dBm, the
-wanted sideband of a step by at most 0.0021 dB and vce_max_v by 0.4 mV. A
-15 ns settle broke the rule: tripled, it moved the compression point by
-0.0110 dB (-1.0965 against -1.1075 dBm). Against the 25 ns settle the 20 ns
-one moved the compression point by 0.003 dB and vce_max_v by 0.2 mV. A run
-takes 12 % less simulated time, 188 ns against 213 ns.
+settle=6e-8 --at lead=1.5e-8`` moved the compression point by 0.0058 dB
+(-1.0981 against -1.1039 dBm), within the rule, and a 15 ns settle tripled
+moved it by 0.0110 dB, over it. At slow, where output_p1db is least, the
+bench with a 20 ns settle against ``--corner slow --at vdd=3.0 --at temp=-40
+--at settle=6e-8 --at lead=1.5e-8`` moved it by 0.027 dB (-1.5065 against
+-1.5337 dBm), though no step's wanted sideband moved by more than 0.005 dB. The bench keeps 25 ns, which itself moved the
+slow compression point by 0.0134 dB against 75 ns (-1.5190 against
+-1.5324 dBm, ``--at settle=7.5e-8 --at lead=1.5e-8``), over the rule that was
+checked at typical only (design note "Compression point settle at the slow
+corner"). All these runs were made on 2026-12-22 on the tree of commit
+abddbb1.
 
 The suppression of chain sample 2 breaks the rule by 0.002 dB. Its record
 with the tripled settle shows it at 47.980 dBc from 90 to 100 ns and rising by
