@@ -466,6 +466,30 @@ typical run without mismatch are left out of the table. Near 75 dBc and below
 -110 dBc they are the numerical floor of tones 79 dB and more below the wanted
 sideband, and the feedthrough moved from -113.8 to -126.2 dBc.
 
+The chain's 90 ns settle was traced on the extracted core of commit abddbb1,
+with a scratch copy of bench/chain.sp whose LO coupling capacitors are a
+parameter and which saves the DC levels of the LO path, run as ``signoff sim``
+at typical with ``--samples 5 --at settle=2.1e-7`` and the coupling at 100 pF
+and at 10 pF, and once without mismatch with VR saved too (2026-12-22). The
+figures were taken over every two-period window from 10 ns on, in steps of 5
+ns, and each node's level was averaged over the same windows. The wanted
+sideband settles within 15 ns. Up to about 60 ns the largest drift in the LO
+path is the differential level at the limiter stage-2 bases, a transient of
+the LO coupling capacitors (0.16 mV across the LO pins at 10 ns, decaying in
+10 ns with 100 pF) that the limiter's two 1 pF couplings into 20 kohm spread
+over some 100 ns. After that the largest drift left is the common mode of the
+limiters' bias dividers (xlim_i_bias and xlim_i_bias2), 0.39 mV above its
+final level at 10 ns and 0.015 mV at 90 ns, with a time constant near 35 ns,
+over VR, which still rose by 0.02 mV between 150 and 180 ns as the rail
+recovers from the LO's load. With 10 pF the differential transient is gone by
+40 ns, but the figures of the samples need as long a settle as with 100 pF
+(the suppression 40 to 70 ns or more, the feedthrough 55 to 70 ns or more, by
+the tripling rule within the 210 ns records), and the settled suppression
+moved by up to 0.046 dB (sample 3, 62.46 against 62.42 dBc) and by 0.012 dB
+without mismatch, since the LO reaches the buffer through a larger reactance.
+A smaller LO coupling in the bench would thus change figures without
+shortening the settle, and bench/chain.sp keeps 100 pF.
+
 5. Time steps
 =============
 
