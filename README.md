@@ -190,8 +190,9 @@ span at slow and largest step at fast, because the unit follows the PTAT core
 current by design (doc/datasheet.rst, section 7.2). signoff therefore ends
 SIGNOFF OPEN for haute_quad, with both rows on the pending list, and SIGNOFF
 PASS for lo_core. The pending list also holds the chain bench's 4 ps step,
-the stability bench's operating point at the slow_fast_passives crossing, and
-the locked no_liberty reason that no longer holds.
+the p1db bench's settle at the slow corner, the stability bench's operating
+point at the slow_fast_passives crossing, and the locked no_liberty reason
+that no longer holds.
 
 lo_core is drawn (layout/lo_core.py, 659.6 by 284.3 um, 187,498 um2) and
 signed off alone by signoff/lo_core.toml: DRC with the kit's deck, LVS, its
