@@ -563,7 +563,7 @@ ramp --corner typical --at vdd=3.3 --at temp=27 --at tramp=1e-7,1e-5`` and
 --at bbpeak=0.8,1.0``, each with and without the halved step.
 
 A 16 ps step was tried on the p1db bench to cut its CPU time. With the 25 ns
-settle of that date it moved the compression point by 0.033 dB (-1.134
+settle it moved the compression point by 0.033 dB (-1.134
 against -1.101 dBm) and the wanted sideband of a step by at most 0.025 dB
 against 8 ps, within the rule, but the run took no less CPU time (328 s
 against 287 s, each beside other simulations), because the truncation error
