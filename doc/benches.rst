@@ -82,7 +82,7 @@ architecture's simulation budget.
      - 9 min
    * - ramp
      - vce_max_v (four values), ptat_ratio (two values)
-     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 5 ns
+     - VCC from 0 to ``vdd`` in ``tramp`` after 100 ns, to 35 us, 10 ns
        largest step. Then, from the operating point, LO at 2.4 GHz and
        0 dBm and baseband held at its peak, for 8 ns at a 4 ps step.
      - 137 s (fast, 100 ns ramp)
@@ -214,6 +214,14 @@ cascode-bias branches and the start-up included. A break at the base of the
 diode-connected HBT would take in only the positive-feedback path through the
 eight-emitter device, whose gain stays below unity at a stable operating
 point, so that loop would have no crossing to read.
+
+The closed loops' operating point fails in Newton's method at every corner
+and is found by gmin stepping. The bench finds it once with ``op``, writes it,
+and sources a copy of its own deck in which measure/nodeset.py sets every node
+to that solution with ``.nodeset``. The ac runs of the copy then reach their
+operating points directly, so gmin stepping runs once a corner instead of
+nine times (design note "Stability bench operating point and the rppd vmax
+warnings").
 
 stability_post.py forms each loop gain with Tian's formula (measure/loop.py)
 and prints the margins of every loop on a line of its own, then the least of
@@ -583,6 +591,21 @@ signoff/lo_core.toml, with its 5 ns settle, moved by at most 0.016 degree and
 lo_core --corner slow,typical,fast --at settle=5e-9,1.5e-8``, same tree and
 date).
 
+Shorter p1db settles were tried to cut its CPU time, and none is used. At
+typical, ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
+vdd=3.3 --at temp=27 --at settle=2e-8`` against the same with ``--at
+settle=6e-8 --at lead=1.5e-8`` moved the compression point by 0.0058 dB
+(-1.0981 against -1.1039 dBm), within the rule, and a 15 ns settle tripled
+moved it by 0.0110 dB, over it. At slow, where output_p1db is least, the
+bench with a 20 ns settle against ``--corner slow --at vdd=3.0 --at temp=-40
+--at settle=6e-8 --at lead=1.5e-8`` moved it by 0.027 dB (-1.5065 against
+-1.5337 dBm), though no step's wanted sideband moved by more than 0.005 dB. The bench keeps 25 ns, which itself moved the
+slow compression point by 0.0134 dB against 75 ns (-1.5190 against
+-1.5324 dBm, ``--at settle=7.5e-8 --at lead=1.5e-8``), over the rule that was
+checked at typical only (design note "Compression point settle at the slow
+corner"). All these runs were made on 2026-12-22 on the tree of commit
+abddbb1.
+
 The suppression of chain sample 2 breaks the rule by 0.002 dB. Its record
 with the tripled settle shows it at 47.980 dBc from 90 to 100 ns and rising by
 about 0.006 dB every 100 ns up to 47.992 dBc at 270 ns, a drift that a settle of
@@ -590,6 +613,30 @@ practical length does not remove. The suppression and feedthrough of the
 typical run without mismatch are left out of the table. Near 75 dBc and below
 -110 dBc they are the numerical floor of tones 79 dB and more below the wanted
 sideband, and the feedthrough moved from -113.8 to -126.2 dBc.
+
+The chain's 90 ns settle was traced on the extracted core of commit abddbb1,
+with a scratch copy of bench/chain.sp whose LO coupling capacitors are a
+parameter and which saves the DC levels of the LO path, run as ``signoff sim``
+at typical with ``--samples 5 --at settle=2.1e-7`` and the coupling at 100 pF
+and at 10 pF, and once without mismatch with VR saved too (2026-12-22). The
+figures were taken over every two-period window from 10 ns on, in steps of 5
+ns, and each node's level was averaged over the same windows. The wanted
+sideband settles within 15 ns. Up to about 60 ns the largest drift in the LO
+path is the differential level at the limiter stage-2 bases, a transient of
+the LO coupling capacitors (0.16 mV across the LO pins at 10 ns, decaying in
+10 ns with 100 pF) that the limiter's two 1 pF couplings into 20 kohm spread
+over some 100 ns. After that the largest drift left is the common mode of the
+limiters' bias dividers (xlim_i_bias and xlim_i_bias2), 0.39 mV above its
+final level at 10 ns and 0.015 mV at 90 ns, with a time constant near 35 ns,
+over VR, which still rose by 0.02 mV between 150 and 180 ns as the rail
+recovers from the LO's load. With 10 pF the differential transient is gone by
+40 ns, but the figures of the samples need as long a settle as with 100 pF
+(the suppression 40 to 70 ns or more, the feedthrough 55 to 70 ns or more, by
+the tripling rule within the 210 ns records), and the settled suppression
+moved by up to 0.046 dB (sample 3, 62.46 against 62.42 dBc) and by 0.012 dB
+without mismatch, since the LO reaches the buffer through a larger reactance.
+A smaller LO coupling in the bench would thus change figures without
+shortening the settle, and bench/chain.sp keeps 100 pF.
 
 5. Time steps
 =============
@@ -616,7 +663,7 @@ Table 4 lists the steps and the largest move of each figure.
      - wanted_dbm 0.003 dB, icc_ma 0.001 mA, ssb_dbc 0.061 dB (sample 5),
        lo_ft_dbc 0.274 dB (sample 4, -49.8 dBc), over the rule
    * - lo
-     - a hundredth of a period
+     - a hundredth of a period, trtol of 1 (low band) and 7 (high band)
      - ``--at points=200``
      - phase_err_deg 0.036 degree (0.3 GHz, 0 dBm), amp_imb_db 0.0005 dB,
        lo_swing_v 0.3 mV
@@ -626,8 +673,8 @@ Table 4 lists the steps and the largest move of each figure.
      - op1db_dbm 0.011 dB, wanted sideband of a step 0.015 dB, vce_max_v
        0.5 mV
    * - ramp
+     - 10 ns
      - 5 ns
-     - 2 ns
      - vce_max_v and ptat_ratio unchanged to the printed digit (four
        decimals) in all eight runs of the sign-off
    * - drive
@@ -635,12 +682,43 @@ Table 4 lists the steps and the largest move of each figure.
      - ``--at points=200``
      - vce_max_v below 0.1 mV at 0.8 and 1.0 V peak, fast corner
 
+The lo bench ran with a truncation-error tolerance (trtol) of 1 in both bands
+until the high band was given the default of 7, which lets the truncation
+error set longer steps where the hundredth of a period does not bind (up to
+3 GHz). ``signoff sim signoff/haute_quad.toml lo --samples 0 --at band=1 --at
+flo=1.5e9,3e9,5e9 --at plo=-6,0`` and ``signoff sim signoff/haute_quad.toml lo
+--samples 5 --at band=1 --at flo=2.4e9 --at plo=-6``, each with the tolerance
+of 1 on the tree of commit abddbb1 and with 7 on the draft of the commit that
+carries this paragraph, both on 2026-12-22, cover every high-band run of the
+sign-off at the three corners (36 runs). The finer tolerance of 1 moved
+phase_err_deg by at most 0.023 degree (slow, 1.5 GHz, 0 dBm, 0.0059 against
+0.0293 degree), amp_imb_db by at most 0.0005 dB and lo_swing_v by at most
+2.1 mV, and lim_in_dc_min_v by less than 0.1 mV. The 36 runs took 786 s of
+CPU time against 1042 s, beside other simulations. In the low band the
+tolerance of 1 stays, since with 7 the run at fast, 0.3 GHz and 0 dBm still
+stopped with "Timestep too small" at 1.6 ns on the PTAT core's HBT (``signoff
+sim`` of a scratch copy of the lo deck whose tolerance is a parameter, same
+date and tree). Fifty points a period in the high band as well would have
+cut the CPU time to 580 s, but halving its step back to 100 points a period,
+with the same tolerance, moved the phase error by up to 0.078 degree
+(typical, 1.5 GHz, 0 dBm), over the rule, so it was dropped.
+
 The chain and lo runs are those of section 4 with the halved step. The p1db,
 ramp and drive runs were ``signoff sim signoff/haute_quad.toml p1db --corner
 typical --at vdd=3.3 --at temp=27``, ``signoff sim signoff/haute_quad.toml
 ramp --corner typical --at vdd=3.3 --at temp=27 --at tramp=1e-7,1e-5`` and
 ``signoff sim crossings/haute_quad.toml drive --corner fast --at bbcm=1.5
 --at bbpeak=0.8,1.0``, each with and without the halved step.
+
+A 16 ps step was tried on the p1db bench to cut its CPU time. With the 25 ns
+settle it moved the compression point by 0.033 dB (-1.134
+against -1.101 dBm) and the wanted sideband of a step by at most 0.025 dB
+against 8 ps, within the rule, but the run took no less CPU time (328 s
+against 287 s, each beside other simulations), because the truncation error
+and not the largest step sets the step there. The bench keeps 8 ps. The runs
+were ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
+vdd=3.3 --at temp=27 --at maxstep=1.6e-11`` and the same without the step,
+on 2026-12-22 on the tree of commit abddbb1.
 
 The ramp's step was 2 ns until the trim DAC added a quarter to the CPU time
 of every transistor run. The eight ramp runs of the sign-off were then run
@@ -650,6 +728,17 @@ commit f84e2bc with the larger step, 2026-12-22) against the same runs at
 and both ptat_ratio values came out the same to the printed digit, and a run
 took 80 to 88 s against 174 to 212 s. The 2 ns step had itself been halved
 to 1 ns with a move of 0.1 mV.
+
+The step was then doubled to 10 ns. ``signoff sim signoff/haute_quad.toml
+ramp --at maxstep=1e-8`` against ``signoff sim signoff/haute_quad.toml
+ramp``, both on 2026-12-22 on the tree of commit abddbb1, gave every
+vce_max_v of the four analyses and both ptat_ratio values of all eight runs
+the same to the printed digit. Only the name of the device with the largest
+Vce changed in some runs, between lo_core devices of equal Vce. The eight
+runs took 505 s of CPU time against 612 s (55.6 to 76.9 s a run against
+72.5 to 82.9 s), on a machine shared with other simulations. The ramps'
+steps are mostly set by the truncation error, so the larger step saves less
+than half.
 
 The chain's 4 ps step fails the rule by its feedthrough under mismatch,
 which moved by 0.274 dB in sample 4, 0.113 dB in sample 5 and 0.102 dB in
@@ -1155,61 +1244,80 @@ whose largest part comes from the area, and so the capacitance, of each
 limiter npn13G2; a larger limiter would cut it at the cost of LO current and
 filter load, and it is not done here.
 
-10. Model bench
-===============
+10. Model benches
+=================
 
-The model bench is a command bench (bench/model/run.py) that lists the leaf
-cells and the trim DAC, and simulates them through the header and netlist that
-signoff gives at each corner. Its transistor decks are derived from
-bench/chain.sp when the bench runs, so that they follow the top level's pins,
-and every run writes its deck, log and raw file in a folder of its own under
-the bench's run folder. The bench exits non-zero when a run fails or a figure
-cannot be measured.
+The model is measured and held by two command benches, model
+(bench/model/run.py) and model_agree (bench/model/agree.py). Each lists the
+leaf cells and the trim DAC, and simulates them through the header and
+netlist that signoff gives at each corner. Their transistor decks are derived
+from bench/chain.sp when the bench runs, so that they follow the top level's
+pins, and every run writes its deck, log and raw file in a folder of its own
+under the bench's run folder. Each bench exits non-zero when a run fails or a
+figure cannot be measured. The flatness rows read the model bench, which runs
+no transistor chain, so the planted mixer fault reruns only its block runs.
+The agreement row reads model_agree.
 
-Table 10 lists the runs of one corner.
+Table 10 lists the runs of each bench at one corner.
 
-.. list-table:: Table 10. Runs of the model bench at one corner
+.. list-table:: Table 10. Runs of the model benches at one corner
    :header-rows: 1
-   :widths: 24 46 30
+   :widths: 14 20 40 26
 
-   * - Run
+   * - Bench
+     - Run
      - Stimulus
      - Gives
-   * - chain
-     - bench/chain.sp as it stands to the end of its window, then the tones
-       faded out and the band point at 2.4 GHz (windows 0 to 3) with the Gm
-       collector currents saved
-     - chain ssb_dbc and wanted_dbm, LO quadrature, zt, Gm curve, carrier
-       offsets and output saturation at 2.4 GHz
-   * - six band points
-     - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 3.0 and
-       5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of 1/50
-       of an LO period
-     - LO quadrature and zt at each point
-   * - model, low and high band
+   * - model
+     - seven band points
+     - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 2.4, 3.0
+       and 5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of
+       1/50 of an LO period. At 2.4 GHz window 3 follows and the Gm
+       collector currents are saved
+     - LO quadrature and zt at each point, and at 2.4 GHz the Gm curve,
+       carrier offsets and output saturation
+   * - model
+     - model, low and high band
      - the model under the chain's stimulus at 7 and 8 LO frequencies
        (multiples of 20 MHz), 30 ns of settle and three baseband periods at
        a 1 ps step
-     - wanted sideband at each frequency, suppression at 2.4 GHz
+     - wanted sideband at each frequency
+   * - model_agree
+     - chain
+     - bench/chain.sp with a 30 ns settle to the end of its window, then the
+       tones faded out and the band point at 2.4 GHz (windows 0 to 3) with
+       the Gm collector currents saved
+     - chain ssb_dbc and wanted_dbm, and every model parameter at 2.4 GHz
+   * - model_agree
+     - model at 2.4 GHz
+     - the model with those parameters, 30 ns of settle and three baseband
+       periods at a 1 ps step
+     - model ssb_dbc and wanted_dbm
 
 flat_low_db and flat_high_db are the largest less the smallest wanted-sideband
 level of each band. ssb_agree_db is the magnitude of the model's suppression at
-2.4 GHz less the chain's. The model's parameters and their derivation are in
-the model document.
+2.4 GHz less the chain's, and wanted_agree_db the same for the wanted
+sideband. model_agree gives every high-band point the parameters of its one
+point, so that the model at 2.4 GHz reads them without interpolating. The
+model's parameters and their derivation are in the model document.
 
-The chain run settles 30 ns where bench/chain.sp settles 90 ns, because no
-mismatch offset drifts at a nominal corner. With 30 ns the chain's
+The chain run of model_agree settles 30 ns where bench/chain.sp settles 90 ns,
+because no mismatch offset drifts at a nominal corner. With 30 ns the chain's
 suppression moved by 0.001 dB at typical, 0.02 dB at slow and 0.50 dB at fast
 (78.26 to 77.76 dBc, near the numerical floor) against whole bench runs with
-90 ns made on the same tree, and the bench took 179 to 235 s of CPU time a
-corner against 262 to 358 s.
+90 ns made on the same tree.
 
-Table 11 gives the figures and CPU time of the model bench in ``make check``
-on 2026-12-22 at 18:12 UTC (working tree over commit f84e2bc), with the trim
-DAC, the schematic blocks and the extracted lo_core. The CPU time is that of
-the command, its runs included.
+Until the split the model bench was one bench, whose 2.4 GHz point rode on
+the chain run, so that the mixer fault reran a transistor chain at every
+corner. Table 11 gives the figures of both forms and their CPU time. The
+single bench ran as ``signoff sim signoff/haute_quad.toml model --corner
+typical,slow,fast -j 1`` on the tree of commit abddbb1, and the two benches
+as ``signoff sim signoff/haute_quad.toml model --corner typical,slow,fast``
+and the same for model_agree, on the draft of the commit that carries this
+section, all on 2026-12-22 on a machine shared with other simulations. The
+CPU time is that of the command, its runs included.
 
-.. list-table:: Table 11. Model bench figures
+.. list-table:: Table 11. Model bench figures before and after the split
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -1220,33 +1328,71 @@ the command, its runs included.
      - model ssb_dbc
      - ssb_agree_db
      - CPU time
-   * - typical
+   * - typical, one bench
      - 0.090
      - 1.098
-     - 57.18
-     - 57.35
+     - 57.184
+     - 57.346
      - 0.162
-     - 179 s (chain 97 s, band points 72 s)
-   * - slow
+     - 206 s (chain 110 s)
+   * - typical, split
+     - 0.090
+     - 1.096
+     - 57.184
+     - 57.346
+     - 0.162
+     - model 101 s, model_agree 103 s
+   * - slow, one bench
      - 0.101
      - 1.179
-     - 51.99
-     - 52.50
+     - 51.989
+     - 52.499
      - 0.510
-     - 235 s (chain 127 s, band points 98 s)
-   * - fast
+     - 226 s (chain 123 s)
+   * - slow, split
+     - 0.101
+     - 1.177
+     - 51.989
+     - 52.499
+     - 0.510
+     - model 159 s, model_agree 144 s
+   * - fast, one bench
      - 0.076
      - 1.055
-     - 77.76
-     - 76.49
+     - 77.757
+     - 76.486
      - 1.271
-     - 228 s (chain 127 s, band points 90 s)
+     - 220 s (chain 122 s)
+   * - fast, split
+     - 0.075
+     - 1.054
+     - 77.757
+     - 76.486
+     - 1.271
+     - model 128 s, model_agree 151 s
 
-With the mixer output loaded by 1 pF (the planted fault) a whole bench run at
-typical gave flat_high_db of 4.344 against 1.093 without it, and flat_low_db
-of 1.939, in a scratch copy of the tree before the 30 ns settle. In the same
-make check the faults check gave flat_high_db of 4.218 to 4.392 dB with it at
-the three corners, so flatness_high caught it at each.
+model_agree gives the suppression of the chain and of the model, and so the
+agreement, exactly as the single bench did, and a wanted-level disagreement
+of 0.054, 0.109 and 0.047 dB (typical, slow, fast). The flatness moved by at
+most 0.002 dB, because the model bench's 2.4 GHz point now settles 3 ns like
+the others. The model's own suppression and feedthrough at 2.4 GHz in the
+model bench, which no row reads, moved more (56.33 against 57.35 dBc and
+-77.6 against -56.7 dBc at typical), since its LO phase and carrier offsets
+now come from that short run. The CPU times of the split benches were taken
+while other simulations ran, and the block runs took 90 to 147 s against 85
+to 94 s before, so the times compare within each run only.
+
+With the mixer output loaded by 1 pF (the planted fault) the model bench
+gave flat_high_db of 4.349, 4.219 and 4.395 dB at typical, slow and fast,
+against 1.096, 1.177 and 1.054 dB without it, so flatness_high catches the
+fault at every corner with the block runs alone. flat_low_db rose to 1.938,
+2.388 and 1.500 dB, inside its 3 dB. These runs were ``signoff sim
+signoff/haute_quad.toml model --corner typical,slow,fast -j 1`` on a copy of
+the draft of the commit that carries this section with
+tests/faults/mixer_output_load.patch applied, on 2026-12-22, and took 99 to
+169 s of CPU time a corner. The faults check of ``signoff run`` itself was
+not run, because without the spec check beside it its clean comparison runs
+every row again.
 
 11. Model records
 =================
@@ -1391,7 +1537,8 @@ planned for.
 ----------------
 
 model_sweep derives the model's parameters from the model bench's block runs at
-its corner, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
+its corner, its 2.4 GHz point riding on a transistor chain run as in
+model_agree, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
 and then runs the model at the model bench's sweep frequencies, seven in the low
 band and eight in the high band, with 30 ns of settle and three periods of the
 60 MHz baseband. The extraction here keeps the chain bench's 90 ns settle.

@@ -144,14 +144,14 @@ Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make sim` | compiles the model and runs the chain bench at the typical corner, printing its figures |
+| `make sim` | draws and extracts lo_core, compiles the model and runs the chain bench at the typical corner, printing its figures |
 | `make layout` | draws lo_core into build/gds/lo_core.gds with layout/lo_core.py and extracts it |
 | `make check` | runs the Python tests, draws lo_core, compiles the model, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and prints the CPU time of every run |
 
 `make bench BENCH=lo CORNER=slow` runs one bench at one corner while
 designing, and `make flow` runs the trim register's flow on its own. CI runs
-.ci/run, which installs any missing system package, calls `make check` and
-prints its wall and CPU time. Table 4 lists the records kept outside CI,
+.ci/run, which installs any missing system package, calls `make sim` and then
+`make check`, and prints the wall and CPU time of each. Table 4 lists the records kept outside CI,
 whose results are in doc/benches.rst.
 
 | Command | Record |
@@ -173,7 +173,7 @@ Table 5 describes the repository.
 | model/ | the Verilog-A model of the modulator |
 | rtl/ | the trim register in SystemVerilog and its Icarus testbench |
 | flow/ | the trim register's OpenROAD flow script, its configuration and constraints |
-| bench/ | ngspice testbenches, their Python post scripts, and the model bench |
+| bench/ | ngspice testbenches, their Python post scripts, and the model benches |
 | measure/ | sideband extraction, quadrature estimator, npn13G2 Vce scan and other measurement code |
 | tests/ | unit tests of measure/ and tools/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
@@ -190,8 +190,9 @@ span at slow and largest step at fast, because the unit follows the PTAT core
 current by design (doc/datasheet.rst, section 7.2). signoff therefore ends
 SIGNOFF OPEN for haute_quad, with both rows on the pending list, and SIGNOFF
 PASS for lo_core. The pending list also holds the chain bench's 4 ps step,
-the stability bench's operating point at the slow_fast_passives crossing, and
-the locked no_liberty reason that no longer holds.
+the p1db bench's settle at the slow corner, the stability bench's operating
+point at the slow_fast_passives crossing, and the locked no_liberty reason
+that no longer holds.
 
 lo_core is drawn (layout/lo_core.py, 659.6 by 284.3 um, 187,498 um2) and
 signed off alone by signoff/lo_core.toml: DRC with the kit's deck, LVS, its
