@@ -117,7 +117,7 @@ SWEEP_RECORD    := build/records/sweep
 TWO_TONE_RECORD := build/records/two_tone
 SWEEP_CORNERS   ?= typical,slow,fast
 
-.PHONY: trim-record model-sweep two-tone
+.PHONY: trim-record model-sweep two-tone lo-seeds
 
 # Feedthrough trim of the worst three of 30 samples at typical: the samples
 # ranked by their Gm DC differences, then the search on the model of each and
@@ -139,6 +139,17 @@ model-sweep: setup model layout
 two-tone: setup model layout
 	$(SIGNOFF) sim $(RECORDS) two_tone --corner typical -j 1 --out $(TWO_TONE_RECORD)/runs
 	$(PYTHON) records/gather.py $(TWO_TONE_RECORD)/runs/spec/two_tone --table spectrum.csv --out $(TWO_TONE_RECORD)
+
+# LO phase error at 2.4 GHz, high band and -6 dBm over the literal mismatch
+# seeds 101 to 140 of the mismatch note, at one corner: one sample run of the
+# lo bench, then its deck rerun with each seed (make lo-seeds CORNER=slow)
+LO_SEEDS ?= build/records/lo_seeds
+
+lo-seeds: setup model layout
+	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --samples 2 --at band=1 --at flo=2.4e9 \
+	  --at plo=-6 -j 2 --out $(LO_SEEDS)/base_$(CORNER)
+	$(PYTHON) tools/lo_seeds.py $(LO_SEEDS)/base_$(CORNER) $(LO_SEEDS)/$(CORNER) 101 140 -j 3 \
+	  > $(LO_SEEDS)/$(CORNER).txt; status=$$?; cat $(LO_SEEDS)/$(CORNER).txt; exit $$status
 
 # ---- datasheet plots ------------------------------------------------------------
 

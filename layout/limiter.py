@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# limiter.py    Layout of the three-stage LO limiter
+# limiter.py    Layout of the two-stage LO limiter
 # ----------------------------------------------------------------------------
 
 import os
@@ -20,18 +20,18 @@ CBIAS_SIDE   = 36.46
 RBIAS_HI     = (0.5, 10.31)
 RBIAS_MD     = (0.5, 2.62)
 RBIAS_LO     = (0.5, 39.61)
-RBASE        = (0.5, 38.64)
+RBASE        = (1.0, 24.4)
 RBASE_2      = (0.5, 38.64)
 RREF         = (1.0, 3.62)
 RTAIL_1      = (10.0, 2.92)
-RTAIL_2      = (10.0, 2.92)
-RTAIL_3      = (15.0, 2.92)
+RTAIL_2      = (15.0, 2.92)
 RCM_1        = (4.0, 2.56)
-RLOAD_1      = (3.0, 2.06)
-RCM_2        = (4.0, 2.56)
-RLOAD_2      = (3.0, 2.06)
-RCM_3        = (8.0, 1.28)
-RLOAD_3      = (4.0, 1.28)
+RLOAD_1      = (3.0, 2.62)
+RCM_2        = (8.0, 1.28)
+RLOAD_2      = (4.0, 1.28)
+CFC_SIDE     = 25.77
+RFC          = (4.0, 3.58)
+RSINK        = (1.0, 4.57)
 
 # ---- floorplan ----------------------------------------------------------------
 
@@ -56,27 +56,27 @@ CBIAS_Y      = 20.30
 CBIAS2_X     = 71.70       # top plates 1.76 um apart (TM1.b)
 GND_RISER    = 71.90
 STAGE_1_X    = 75.00
-STAGE_GAP    = 5.50
-STAGE_3_GAP  = 0.40        # stage 3 continues the pitch of stage 2
+FOLLOW_GAP   = 0.40        # the follower row continues the pitch of stage 1
+STAGE_GAP    = 5.50        # the coupling capacitors' axis lies over this gap
 RIGHT_MARGIN = 4.00
+SINK_Y       = 9.60        # follower sinks, clear of the ib bus below them
 
 # interstage band above the top rail
 BAND_Y       = 40.60       # lowest edge of its bottom plates
-CC_AXIS      = 141.00      # between the coupling capacitors, over the stage gap
-CC_GAP       = 2.00        # between their bottom plates
+CC_GAP       = 2.00        # between the coupling capacitors' bottom plates
+CFC_X        = 125.00      # follower collector decoupling, beside the bias2 capacitor
 FEED_Y       = 68.60
 FEED_STEP    = 2.50
 BIAS2_Y      = 73.00       # TopMetal1 bias2 bus
 BIAS2_RISER  = 34.42
 
-# pair rows in common centroid between dummies, all on one ten-slot frame:
-# two devices a side in stage 1, four in stages 2 and 3
-PAIR_ORDER_1 = "  DABBAD  "
-PAIR_ORDER_2 = "DABBAABBAD"
-PAIR_ORDER_3 = "DABBAABBAD"
+# rows in common centroid between dummies: two devices a side in stage 1,
+# four followers a side, eight devices a side in stage 2
+PAIR_ORDER_1 = "  DABBAD"
+FOLLOW_ORDER = "DABBAABBAD"
+PAIR_ORDER_2 = "DABBAABBAABBAABBAD"
 TAIL_ORDER_1 = " DRTTTTD"
-TAIL_ORDER_2 = "  DTTTTD"
-TAIL_ORDER_3 = " DTTTTTTD"
+TAIL_ORDER_2 = "     DTTTTTTD"
 
 PDK_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
@@ -206,9 +206,9 @@ class Row:
         return self.centre(slot) + PITCH / 2
 
     def bus(self, level):
-        """y span of a bus: 1 and 2 above the row, -1 and -2 below, 0 over its collectors."""
-        offsets = {0: (2.00, 2.80), 1: (4.10, 4.90), 2: (5.40, 6.20), -1: (-4.30, -3.50),
-                   -2: (-6.30, -5.50)}
+        """y span of a bus: 1 to 4 above the row, -1 and -2 below, 0 over its collectors."""
+        offsets = {0: (2.00, 2.80), 1: (4.10, 4.90), 2: (5.40, 6.20), 3: (6.70, 7.50),
+                   4: (8.00, 8.80), -1: (-4.30, -3.50), -2: (-6.30, -5.50)}
         low, high = offsets[level]
         return self.y + low, self.y + high
 
@@ -349,29 +349,92 @@ def stage(cell, x0, pair_order, tail_slots, tail_size, load_size, cm_size, nets)
     return pair, tails
 
 
+# ---- followers ----------------------------------------------------------------
+
+def followers(cell, x0, pair_1):
+    """Follower row after stage 1: collectors on bus 1, p emitters on bus 2, n on 3.
+
+    Bus 4 carries the collector node too, so that each emitter bus lies
+    between the other and a collector bus.
+
+    The stage 1 collectors drop to the follower bases in the gap between the
+    rows: s1_p leaves the upper collector bus for the upper base bus and s1_n
+    the lower for the lower, so their Metal2 runs add up to the same length.
+    """
+    row = Row(cell, x0, PAIR_ROW, FOLLOW_ORDER)
+    left_edge, right_edge = row.span()
+    for level in (1, 2, 3, 4, -1, -2):
+        row.draw_bus(level, left_edge, right_edge)
+    for slot, kind in enumerate(FOLLOW_ORDER):
+        if kind in "AB":
+            level = 2 if kind == "A" else 3
+            x = row.centre(slot)
+            row.stub(slot, "c", 1)
+            row.stub(slot, "b", -1 if kind == "A" else -2)
+            low, high = row.bus(level)
+            via(cell, "Metal2", "Metal3", x - 0.3, PAIR_ROW + EMITTER_M2[1], x + 0.3, PAIR_ROW + EMITTER_M2[3])
+            vwire(cell, "Metal3", x, PAIR_ROW + EMITTER_M2[1], high, RISER_WIDTH)
+            via(cell, "Metal2", "Metal3", x - 0.3, low, x + 0.3, high)
+        elif kind == "D":
+            row.dummy(slot, -1 if slot == 0 else 1, (RAIL_BOTTOM, RAIL_TOP))
+
+    edge = x0 - FOLLOW_GAP / 2
+    for riser, collector, base, name in ((edge - 0.6, 2, -1, "s1_p"), (edge + 0.6, 1, -2, "s1_n")):
+        top_low, top_high = pair_1.bus(collector)
+        low, high = row.bus(base)
+        box(cell, "Metal2", pair_1.span()[1], top_low, riser + 0.3, top_high)
+        via(cell, "Metal2", "Metal3", riser - 0.3, top_low, riser + 0.3, top_high)
+        vwire(cell, "Metal3", riser, low, top_high, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", riser - 0.3, low, riser + 0.3, high)
+        box(cell, "Metal2", riser - 0.3, low, left_edge, high)
+        label(cell, name, "Metal3", riser, (low + top_high) / 2)
+
+    # sinks to ground below the row, mirrored about its centre
+    for slot, level in ((3, 2), (5, 3)):
+        x = row.gap(slot)
+        low, high = resistor(cell, RSINK, x - RSINK[0] / 2, SINK_Y)
+        box(cell, "Metal1", low.left, 1.5, low.right, low.top)
+        via(cell, "Metal1", "Metal3", x - 0.3, high.bottom, x + 0.3, high.top)
+        bus_low, bus_high = row.bus(level)
+        vwire(cell, "Metal3", x, high.bottom, bus_high, RISER_WIDTH)
+        via(cell, "Metal2", "Metal3", x - 0.3, bus_low, x + 0.3, bus_high)
+
+    # collector resistor from VR above the row, its lower head clear of bus 4
+    x = row.gap(4)
+    low, high = resistor(cell, RFC, x - RFC[0] / 2, row.bus(4)[1] + 0.64)
+    box(cell, "Metal1", high.left, high.bottom, high.right, TOP_RAIL[0] + 0.5)
+    via(cell, "Metal1", "Metal3", x - 0.3, low.bottom, x + 0.3, low.top)
+    vwire(cell, "Metal3", x, row.bus(1)[0], low.top, RISER_WIDTH)
+    for level in (1, 4):
+        bus_low, bus_high = row.bus(level)
+        via(cell, "Metal2", "Metal3", x - 0.3, bus_low, x + 0.3, bus_high)
+    for level, name in ((1, "fc"), (2, "fo_p"), (3, "fo_n")):
+        label(cell, name, "Metal2", row.centre(0) + 2.0, sum(row.bus(level)) / 2)
+    return row
+
+
 # ---- interstage coupling ------------------------------------------------------
 
-def interstage(cell, pair_1, pair_2):
-    """Coupling capacitors and stage 2 base feeds over the stage gap.
+def interstage(cell, follow, pair_2, axis):
+    """Coupling capacitors and stage 2 base feeds over the gap before stage 2.
 
     Returns the bottom plate of the bias2 decoupling capacitor and the x of
     the feeds' bias2 spine.
     """
-    axis = CC_AXIS
     plate = CC_SIDE + 1.2
     cc_n_bottom, cc_n_top = capacitor(cell, CC_SIDE, axis - CC_GAP / 2 - plate + 0.6, BAND_Y + 0.6)
     cc_p_bottom, cc_p_top = capacitor(cell, CC_SIDE, axis + CC_GAP / 2 + 0.6, BAND_Y + 0.6)
     cbias2_bottom, _ = capacitor(cell, CBIAS_SIDE, CBIAS2_X, BAND_Y + 0.6)
 
-    # stage 1 collectors: up beside the axis, then out to the top plates.
-    # s1_n leaves the lower bus 1.3 um nearer stage 1, which evens the lengths.
+    # follower emitters: up beside the axis, then out to the top plates.
+    # fo_n leaves the upper bus 1.3 um nearer the followers, which evens the lengths.
     stack_low, stack_high = BAND_Y - 1.94, BAND_Y - 0.30
     jog = (stack_low + stack_high) / 2
-    for sign, level, top in ((-1, 1, cc_n_top), (1, 2, cc_p_top)):
-        low, high = pair_1.bus(level)
+    for sign, level, top in ((-1, 3, cc_n_top), (1, 2, cc_p_top)):
+        low, high = follow.bus(level)
         riser = axis + sign * 0.65
         stack = axis + sign * 3.0
-        box(cell, "Metal2", pair_1.span()[1], low, riser + 0.3, high)
+        box(cell, "Metal2", follow.span()[1], low, riser + 0.3, high)
         via(cell, "Metal2", "Metal3", riser - 0.3, low, riser + 0.3, high)
         vwire(cell, "Metal3", riser, low, jog + 0.3, RISER_WIDTH)
         box(cell, "Metal3", riser, jog - 0.3, stack, jog + 0.3)
@@ -407,44 +470,21 @@ def interstage(cell, pair_1, pair_2):
     return cbias2_bottom, spine_right
 
 
-# ---- stage 2 to stage 3 ---------------------------------------------------------
-
-def direct_coupling(cell, pair_2, pair_3):
-    """Stage 2 collectors down to the stage 3 bases across the gap between them.
-
-    s2_p leaves the upper collector bus for the upper base bus and s2_n the
-    lower for the lower, so both drop about 9.8 um and their Metal2 runs add
-    up to the same length.
-    """
-    edge = pair_2.centre(9) + 3.35 + STAGE_3_GAP / 2
-    for riser, collector, base, name in ((edge - 0.6, 2, -1, "s2_p"), (edge + 0.6, 1, -2, "s2_n")):
-        top_low, top_high = pair_2.bus(collector)
-        low, high = pair_3.bus(base)
-        box(cell, "Metal2", pair_2.span()[1], top_low, riser + 0.3, top_high)
-        via(cell, "Metal2", "Metal3", riser - 0.3, top_low, riser + 0.3, top_high)
-        vwire(cell, "Metal3", riser, low, top_high, RISER_WIDTH)
-        via(cell, "Metal2", "Metal3", riser - 0.3, low, riser + 0.3, high)
-        box(cell, "Metal2", riser - 0.3, low, pair_3.span()[0], high)
-        label(cell, name, "Metal3", riser, (low + top_high) / 2)
-
-
 # ---- limiter ------------------------------------------------------------------
 
 def draw(layout):
     require_kit()
     cell = layout.create_cell("limiter")
 
-    # ---- stages
-    stage_2_x = STAGE_1_X + 9 * PITCH + 6.7 + STAGE_GAP
-    stage_3_x = stage_2_x + 9 * PITCH + 6.7 + STAGE_3_GAP
+    # ---- stages and followers
+    follow_x = STAGE_1_X + (len(PAIR_ORDER_1) - 1) * PITCH + 6.7 + FOLLOW_GAP
+    stage_2_x = follow_x + (len(FOLLOW_ORDER) - 1) * PITCH + 6.7 + STAGE_GAP
     pair_1, tails_1 = stage(cell, STAGE_1_X, PAIR_ORDER_1, TAIL_ORDER_1, RTAIL_1, RLOAD_1, RCM_1,
                             {"cm": "s1_cm"})
-    pair_2, _ = stage(cell, stage_2_x, PAIR_ORDER_2, TAIL_ORDER_2, RTAIL_2, RLOAD_2, RCM_2,
-                      {"cm": "s2_cm"})
-    pair_3, tails_3 = stage(cell, stage_3_x, PAIR_ORDER_3, TAIL_ORDER_3, RTAIL_3, RLOAD_3, RCM_3,
-                            {"cm": "s3_cm"})
-    right = pair_3.centre(9) + 3.35 + RIGHT_MARGIN
-    direct_coupling(cell, pair_2, pair_3)
+    follow = followers(cell, follow_x, pair_1)
+    pair_2, tails_2 = stage(cell, stage_2_x, PAIR_ORDER_2, TAIL_ORDER_2, RTAIL_2, RLOAD_2, RCM_2,
+                            {"cm": "s2_cm"})
+    right = pair_2.centre(len(PAIR_ORDER_2) - 1) + 3.35 + RIGHT_MARGIN
 
     # ---- tail reference
     ref_slot = 2
@@ -464,19 +504,31 @@ def draw(layout):
     # ---- bias current bus across the tail rows
     ib_low, ib_high = tails_1.bus(-1)
     box(cell, "Metal2", tails_1.centre(ref_slot) - STUB_WIDTH, ib_low,
-        tails_3.centre(7) + STUB_WIDTH, ib_high)
+        tails_2.centre(TAIL_ORDER_2.rindex("T")) + STUB_WIDTH, ib_high)
     ib_x = tails_1.gap(ref_slot)
     via(cell, "Metal2", "Metal3", ib_x - 0.3, ib_low, ib_x + 0.3, ib_high)
     vwire(cell, "Metal3", ib_x, 0.0, ib_high, RISER_WIDTH)
     pin(cell, "ib", "Metal3", ib_x - 0.3, 0.0, ib_x + 0.3, 0.6)
 
     # ---- interstage coupling and stage 2 base feeds
-    cbias2_bottom, bias2_right = interstage(cell, pair_1, pair_2)
+    axis = stage_2_x - STAGE_GAP / 2
+    cbias2_bottom, bias2_right = interstage(cell, follow, pair_2, axis)
 
-    # ---- outputs: stage 3 collectors to the right edge
+    # ---- follower collector decoupling, its top plate down to their bus
+    cfc_bottom, cfc_top = capacitor(cell, CFC_SIDE, CFC_X, BAND_Y + 0.6)
+    x = follow.gap(1)
+    stack_low, stack_high = BAND_Y - 1.94, BAND_Y - 0.30
+    via(cell, "Metal3", "TopMetal1", x - 0.82, stack_low, x + 0.82, stack_high)
+    box(cell, "TopMetal1", x - 0.82, stack_low, x + 0.82, cfc_top.bottom + 1.0)
+    vwire(cell, "Metal3", x, follow.bus(1)[0], stack_high, RISER_WIDTH)
+    for level in (1, 4):
+        low, high = follow.bus(level)
+        via(cell, "Metal2", "Metal3", x - 0.3, low, x + 0.3, high)
+
+    # ---- outputs: stage 2 collectors to the right edge
     for level, name in ((1, "out_n"), (2, "out_p")):
-        low, high = pair_3.bus(level)
-        box(cell, "Metal2", pair_3.span()[1], low, right, high)
+        low, high = pair_2.bus(level)
+        box(cell, "Metal2", pair_2.span()[1], low, right, high)
         pin(cell, name, "Metal2", right - 0.8, low, right, high)
 
     # ---- input coupling
@@ -558,8 +610,8 @@ def draw(layout):
     box(cell, "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, tab + 1.0)
     via(cell, "Metal2", "Metal3", GND_RISER - 0.3, RAIL_BOTTOM, GND_RISER + 0.3, RAIL_TOP)
 
-    # bias2 capacitor's bottom plate joined to this one
-    box(cell, "Metal5", cbias_bottom.right - 0.5, BAND_Y + 0.5, cbias2_bottom.left + 0.5, BAND_Y + 2.5)
+    # bias2 and follower capacitors' bottom plates joined to this one
+    box(cell, "Metal5", cbias_bottom.right - 0.5, BAND_Y + 0.5, cfc_bottom.left + 0.5, BAND_Y + 2.5)
 
     # ---- rails
     # ground along the bottom edge over a substrate tap, VR on Metal4 above it
@@ -570,7 +622,7 @@ def draw(layout):
     pin(cell, "gnd", "Metal2", right - 2.0, RAIL_BOTTOM, right, RAIL_TOP)
     pin(cell, "vr", "Metal4", right - 2.0, RAIL_BOTTOM, right, RAIL_TOP)
 
-    # VR along the top of both stages, down to the bottom rail at each side
+    # VR along the top of the rows, down to the bottom rail at each side
     rail_left = STAGE_1_X - 2.4
     box(cell, "Metal1", rail_left, TOP_RAIL[0], right, TOP_RAIL[1])
     for x in (rail_left, right - 2.0):

@@ -16,11 +16,11 @@ The TopMetal1 that the cmim PCell draws follows its Vmim grid rather than a fixe
 
 These runs were `signoff run signoff/lo_core.toml --only drc,lvs` on 2026-12-22, the first on commit 0968fa9 and the second on a draft of commit 1aa8076.
 
-## Redrawing for three stages
+## Redrawing for a third stage, since removed
 
-Stage 3 follows stage 2 on the same 7.1 um pitch, and the stage 2 collectors drop to the stage 3 bases in the gap between the two rows. The first draft passed DRC and LVS, but its extraction gave s2_n 2.3 fF more than s2_p. The difference was coupling to the stage 3 emitter node, 4.8 fF on s2_n against 2.2 fF on s2_p. The tail row's collector bus, which is that node, ran 0.5 um below the pair's lower base bus over the whole width of the tail, and the lower base bus carries s2_n. Every stage was drawn the same way, so base2_n and base_n carried the same excess. The tail collector bus now lies over its own cells, 2.0 to 2.8 um above the tail row, and the lower base bus of every pair row sits 0.5 um lower in the room that this freed. The second move also takes 1.6 fF of p-to-n coupling off the stage 2 collectors.
+When the limiter had a third stage, it followed stage 2 on the same 7.1 um pitch, and the stage 2 collectors dropped to the stage 3 bases in the gap between the two rows. The first draft passed DRC and LVS, but its extraction gave s2_n 2.3 fF more than s2_p. The difference was coupling to the stage 3 emitter node, 4.8 fF on s2_n against 2.2 fF on s2_p. The tail row's collector bus, which is that node, ran 0.5 um below the pair's lower base bus over the whole width of the tail, and the lower base bus carries s2_n. Every stage was drawn the same way, so base2_n and base_n carried the same excess. The tail collector bus then went over its own cells, 2.0 to 2.8 um above the tail row, and the lower base bus of every pair row 0.5 um lower in the room that this freed, which is how both are still drawn. The second move also took 1.6 fF of p-to-n coupling off the stage 2 collectors.
 
-The table below gives the capacitance of each net summed over the extracted Cw elements, to ground and to other nets, in the I limiter. The Q limiter's values are the same.
+The table below gives the capacitance of each net of that three-stage limiter summed over the extracted Cw elements, to ground and to other nets, in the I limiter. The Q limiter's values were the same.
 
 | Net            | First draft (fF) | Final (fF) |
 |----------------|-----------------:|-----------:|
@@ -34,3 +34,13 @@ The table below gives the capacitance of each net summed over the extracted Cw e
 | lo_in          | 16.15            | 16.15      |
 
 Both columns come from `signoff run signoff/lo_core.toml` on 2026-12-22, the first on commit 539fb34 and the second on commit e0c3062.
+
+## Redrawing for two stages and the followers
+
+Stage 3 and the direct coupling to it are gone. The follower row continues stage 1's pitch, and the stage 1 collectors drop to the follower bases in the gap between them as the stage 2 collectors once dropped to stage 3. The coupling capacitors' axis now lies over the gap before stage 2, and stage 2 is an 18-slot row of eight devices a side with its six tail units centred under it.
+
+The first draft failed LVS: the follower collector node fc and the n follower emitters were one net. The via stack on the lower head of the collector resistor above the follower row landed its Metal2 on the bus that carries fo_n. The resistor now starts 0.64 um above the highest bus.
+
+In that draft fo_p lay between the collector bus and fo_n, and extracted 3.1 fF more than fo_n, most of it to the collector node, which the 1 pF decoupling holds still. A fourth bus above fo_n now carries the collector node as well, so each emitter bus has the other on one side and a collector bus on the other; they extract at 27.77 and 27.46 fF. As in the earlier drafts, the lower base bus of stage 2 (base2_n, 33.55 fF) carries more than the upper (base2_p, 30.68 fF), and the I and Q limiters are exact mirror images, net for net.
+
+These runs were `signoff run signoff/lo_core.toml --only drc,lvs` and `make layout` on drafts of the branch wip-limiter over commit abddbb1, on 2026-12-22.

@@ -26,9 +26,15 @@ Table 2 gives the limiter variants, each with every device in mismatch over seed
 | two Nx=1 a side | four Nx=1 a side | 0.39 deg | 0.95 deg | 0.152 V |
 | one Nx=1 a side | four Nx=1 a side | 0.35 deg | 0.77 deg | 0.150 V |
 | one Nx=1 a side | one Nx=1 a side | 0.35 deg | 0.82 deg | 0.138 V |
+| two Nx=1 a side, 250 ohm, four followers a side (typical) | eight Nx=1 a side | 0.28 deg | 0.76 deg | 0.148 V |
+| the same (slow, 39 seeds) | eight Nx=1 a side | 0.34 deg | 0.86 deg | 0.141 V |
 
-Stage 1 now has one Nx=1 device a side at 1 mA, and stage 2 four a side. The tails are Nx=1 units at 0.5 mA with rppd degeneration. An attempt with hv NMOS tails gave the same spread, but the whole-chain operating point then failed to converge at the slow corner, so the HBT tails were kept. A single device a side doubles the stage 1 offset, which then set the quad's duty cycle, so stage 2 was AC-coupled afterwards (note on the limiter offset and the quad's duty cycle).
+The last two rows are the limiter with followers (section below) on the extracted core, with the filter wiring as of commit abddbb1, run on 2026-12-22 on a draft of the branch wip-limiter with tools/lo_seeds.py, as `make lo-seeds` runs it; the rows above them come from the first-cut schematic core. At typical the 40 seeds have a mean of -0.14 degree and a sigma of 0.25 degree, and the nominal error is 0.18 degree; at slow -0.23, 0.25 and 0.25 degree. Seed 105 at slow found no operating point (a timestep failure in the bias block's PTAT core). The filter is being redrawn, and these figures will be taken again after that merge.
 
-## The three-stage limiter
+Stage 1 then went to one Nx=1 device a side at 1 mA, with stage 2 four a side. The tails are Nx=1 units at 0.5 mA with rppd degeneration. An attempt with hv NMOS tails gave the same spread, but the whole-chain operating point then failed to converge at the slow corner, so the HBT tails were kept. A single device a side doubles the stage 1 offset, which then set the quad's duty cycle, so stage 2 was AC-coupled afterwards (note on the limiter offset and the quad's duty cycle).
 
-The drawn filter loads and delays more than the schematic did, and with two stages the limiter no longer limited hard at 5 GHz on the slow corner, so its amplitude imbalance reached 0.70 dB. The limiter now has three stages: stage 1 with two Nx=1 devices a side, stage 2 AC-coupled with four a side, and stage 3 DC-coupled with four a side. Its phase spread is larger than that of the two-stage variants of Table 2: with every device in mismatch, the same deck gave 0.50 to 0.56 degree rms and at most 1.86 degrees over seeds 101 to 140, and with mismatch in the limiter alone the rms of stage 2's devices was 0.36 degree, the largest of the three stages. In the chain bench at typical over seeds 301 to 316 the suppression had a power mean of 48.3 dBc and a worst sample of 41.3 dBc. These runs were made on 2026-12-22 on drafts of commit 539fb34. The 30-sample record of the bench document (section 9) gives the chain's spread on the extracted core.
+## The three-stage limiter and what replaced it
+
+The drawn filter loaded and delayed more than the schematic did, and with two stages the limiter no longer limited hard at 5 GHz on the slow corner, so its amplitude imbalance reached 0.70 dB. A third stage was added: stage 1 with two Nx=1 devices a side, stage 2 AC-coupled with four a side, and stage 3 DC-coupled with four a side. Its phase spread was larger than that of the two-stage variants of Table 2: with every device in mismatch, the same deck gave 0.50 to 0.56 degree rms and at most 1.86 degrees over seeds 101 to 140, and with mismatch in the limiter alone the rms of stage 2's devices was 0.36 degree, the largest of the three stages. In the chain bench at typical over seeds 301 to 316 the suppression had a power mean of 48.3 dBc and a worst sample of 41.3 dBc. These runs were made on 2026-12-22 on drafts of commit 539fb34.
+
+The specification asks for two stages, and the limiter has two again (design review, findings 24, 37 and 42). Stage 1 keeps two Nx=1 devices a side at 1 mA a side, now with 250 ohm loads. Emitter followers, four Nx=1 a side at about 1 mA a side with their collectors decoupled at 2.25 V, drive the coupling capacitors, and stage 2, AC-coupled with eight Nx=1 a side on a 3 mA tail and 100 ohm loads, drives the quad bases at 2.45 V. Without the followers, stage 2's input capacitance behind stage 1's collectors was the largest part of the spread, and two stages did not limit hard enough on the drawn filter (note on two limiter stages on the drawn core). On the extracted core the new limiter gives 0.28 degree rms and at most 0.76 degree over seeds 101 to 140 at typical, and 0.34 and 0.86 degree at slow (Table 2).
