@@ -20,7 +20,7 @@ OUTPUT = os.path.join(os.path.dirname(HERE), "build", "gds", "lo_core.gds")
 
 INPUT_WIRE    = 2.00       # TopMetal1, filter outputs to limiter inputs
 INPUT_PITCH   = 4.50
-CHANNEL_MIN   = 3.00       # least half height of the channel between the limiters
+HALF_GAP      = 3.00       # half height of the channel between the limiters
 SHIELD_WIDTH  = 2.00
 BIAS_WIRE     = 0.60
 
@@ -34,33 +34,47 @@ MIRROR = pya.DTrans(pya.DTrans.M0)
 
 # ---- filter to limiter --------------------------------------------------------
 
-def input_route(cell, start, target, column, lower_metal, start_box):
-    """One filter output up to TopMetal1 and across to a limiter input."""
+def input_stack(cell, start, lower_metal, start_box):
+    """One filter output up to TopMetal1 at the filter's edge; returns its x."""
     x0, y0 = start
-    x1, y1 = target
     half = INPUT_WIRE / 2
     stack = (x0 + 0.5, y0 - half, x0 + 0.5 + INPUT_WIRE, y0 + half)
     box(cell, lower_metal, start_box.left, start_box.bottom, stack[2], start_box.top)
-    box(cell, lower_metal, stack[0], stack[1], stack[2], stack[3])
+    box(cell, lower_metal, *stack)
     if lower_metal != "TopMetal1":
         via(cell, lower_metal, "TopMetal1", *stack)
-    hwire(cell, "TopMetal1", stack[0], column + half, y0, INPUT_WIRE)
-    vwire(cell, "TopMetal1", column, min(y0, y1) - half, max(y0, y1) + half, INPUT_WIRE)
-    hwire(cell, "TopMetal1", column - half, x1, y1, INPUT_WIRE)
+    return stack[0]
 
 
-def columns(upper, lower, first, pitch):
-    """Jog columns for the two nets of one half, in an order that never crosses.
+def input_pair(cell, starts, targets, end, first):
+    """Both filter outputs of one limiter to its inputs, in equal lengths.
 
-    upper and lower are (source y, target y) of the outer and inner net.
+    The limiter's inputs lie further apart than the filter's outputs. The pair
+    first jogs together to the middle of the targets, keeping its spacing,
+    and then fans out by the same amount each way, so that p and n run the
+    same length of TopMetal1 with the same number of bends and no crossing.
+    starts and targets are ((x, y) of p, (x, y) of n) and (y of p, y of n).
     """
-    outer_up = upper[1] > upper[0]
-    inner_up = lower[1] > lower[0]
-    if outer_up and inner_up:
-        return first, first + pitch
-    if not outer_up and not inner_up:
-        return first + pitch, first
-    return first, first + pitch
+    (x_p, y_p), (x_n, y_n) = starts
+    target_p, target_n = targets
+    if abs(target_p - target_n) < abs(y_p - y_n) or (target_p - target_n) * (y_p - y_n) < 0:
+        raise ValueError("the limiter inputs must lie further apart than the filter outputs, in order")
+    shift = (target_p + target_n - y_p - y_n) / 2
+    half = INPUT_WIRE / 2
+
+    # The wire ahead in the direction of the jog turns first.
+    ahead_p = (y_p > y_n) == (shift > 0)
+    columns = [first + index * INPUT_PITCH for index in range(4)]
+    turn = {"p": columns[0 if ahead_p else 1], "n": columns[1 if ahead_p else 0]}
+    fan = {"p": columns[3], "n": columns[2]}
+    for net, x, y, target in (("p", x_p, y_p, target_p), ("n", x_n, y_n, target_n)):
+        middle = y + shift
+        hwire(cell, "TopMetal1", x, turn[net] + half, y, INPUT_WIRE)
+        vwire(cell, "TopMetal1", turn[net], min(y, middle) - half, max(y, middle) + half, INPUT_WIRE)
+        hwire(cell, "TopMetal1", turn[net] - half, fan[net] + half, middle, INPUT_WIRE)
+        vwire(cell, "TopMetal1", fan[net], min(middle, target) - half, max(middle, target) + half,
+              INPUT_WIRE)
+        hwire(cell, "TopMetal1", fan[net] - half, end, target, INPUT_WIRE)
 
 
 # ---- lo_core ------------------------------------------------------------------
@@ -83,12 +97,9 @@ def draw(layout):
     limiter_pins = pins_of(limiter_cell)
     in_p = limiter_pins["in_p"][1].center().y
     in_n = limiter_pins["in_n"][1].center().y
-    source_p = filter_pins["i_p"][1].center().y
-    source_n = filter_pins["i_n"][1].center().y
 
-    # Both I wires then jog by the same amount, in opposite directions.
-    half_gap = max(CHANNEL_MIN, (source_p + source_n - in_p - in_n) / 2)
-    limiter_x = filter_right + 3 * INPUT_PITCH + 2.0
+    half_gap = HALF_GAP
+    limiter_x = filter_right + 5 * INPUT_PITCH + 2.0
     place_i = pya.DTrans(limiter_x, half_gap)
     place_q = pya.DTrans(limiter_x, -half_gap) * MIRROR
     for trans in (place_i, place_q):
@@ -99,15 +110,13 @@ def draw(layout):
     target_p = half_gap + in_p
     target_n = half_gap + in_n
     first = filter_right + INPUT_PITCH
-    column_p, column_n = columns((source_p, target_p), (source_n, target_n), first, INPUT_PITCH)
-    for name, target, column in (("i_p", target_p, column_p), ("i_n", target_n, column_n)):
-        metal, area = filter_pins[name]
-        input_route(top, (filter_right, area.center().y), (limiter_x + 1.0, target), column,
-                    metal, area)
-        mirror_name = "q" + name[1:]
-        metal, area = filter_pins[mirror_name]
-        input_route(top, (filter_right, area.center().y), (limiter_x + 1.0, -target), column,
-                    metal, area)
+    for names, sign in ((("i_p", "i_n"), 1), (("q_p", "q_n"), -1)):
+        starts = []
+        for name in names:
+            metal, area = filter_pins[name]
+            y = area.center().y
+            starts.append((input_stack(top, (filter_right, y), metal, area), y))
+        input_pair(top, starts, (sign * target_p, sign * target_n), limiter_x + 1.0, first)
 
     # ground shield on the axis between the I and Q input wires
     hwire(top, "Metal2", filter_right + 0.5, limiter_x + 1.0, 0.0, SHIELD_WIDTH)
