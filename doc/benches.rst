@@ -53,7 +53,7 @@ architecture's simulation budget.
    * - chain
      - wanted_dbm, ssb_dbc, lo_ft_dbc, icc_ma
      - 2.4 GHz LO at -6 dBm, 60 MHz baseband at 400 mV peak differential,
-       coherent. 90 ns to settle, then two baseband periods (33.3 ns) with a
+       coherent. 70 ns to settle, then two baseband periods (33.3 ns) with a
        4 ps largest step. Supply current averaged over the same window.
      - 142 s (typical)
      - 3 min
@@ -552,10 +552,11 @@ Table 3 lists the settles and the largest move of each figure.
      - phase_err_deg 0.0096 degree and amp_imb_db 0.0081 dB (2.4 GHz,
        sample 5), lim_in_dc_min_v 0.5 mV, lo_swing_v 0.1 mV
    * - chain
-     - 90 ns
-     - ``--at settle=2.7e-7``
+     - 90 ns, now 70 ns
+     - ``--at settle=2.7e-7``, now a 180 ns window
      - wanted_dbm below 0.001 dB, icc_ma 0.001 mA, lo_ft_dbc 0.006 dB and
-       ssb_dbc 0.012 dB (sample 2), over the rule
+       ssb_dbc 0.012 dB (sample 2), over the rule; with 70 ns on the
+       two-stage limiter 0.009 dB (ssb_dbc, slow sample 4)
    * - p1db
      - 5 ns lead and 25 ns a step
      - ``--at settle=7.5e-8 --at lead=1.5e-8``
@@ -613,6 +614,41 @@ practical length does not remove. The suppression and feedthrough of the
 typical run without mismatch are left out of the table. Near 75 dBc and below
 -110 dBc they are the numerical floor of tones 79 dB and more below the wanted
 sideband, and the feedthrough moved from -113.8 to -126.2 dBc.
+
+The two-stage limiter, whose input coupling has a 25 MHz corner, lets the
+chain settle sooner, and bench/chain.sp now settles 70 ns. The check was one
+run of every chain case of make check with a 180 ns settle, ``signoff sim
+signoff/haute_quad.toml chain --corner typical,slow,fast --samples 5 --at
+settle=1.8e-7`` on 2026-12-23 (the extracted core of the merge of the
+two-stage limiter and the symmetric filter outputs), measured over the
+two-period windows that start at 40, 50, 60, 70 and 180 ns. Table 3a gives the
+largest move of a figure of the 15 mismatch samples against the 180 ns window.
+
+.. list-table:: Table 3a. Chain settle on the two-stage limiter, 15 mismatch samples
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Window start
+     - Largest move
+     - Sample
+   * - 40 ns
+     - 0.112 dB (ssb_dbc)
+     - slow sample 4, near 59 dBc
+   * - 50 ns
+     - 0.100 dB (ssb_dbc)
+     - slow sample 4
+   * - 60 ns
+     - 0.019 dB (ssb_dbc)
+     - slow sample 4
+   * - 70 ns
+     - 0.009 dB (ssb_dbc)
+     - slow sample 4
+
+The wanted sideband moved by less than 0.001 dB from 40 ns on. As before, the
+suppression and feedthrough of the runs without mismatch are left out: their
+feedthrough near -80 dBc is the numerical floor, and it wanders by up to
+0.07 dB between windows from 50 ns to 180 ns with no trend (typical -81.08 to
+-81.19 dBc, slow -79.27 to -79.35 dBc, fast -83.40 to -83.51 dBc).
 
 The chain's 90 ns settle was traced on the extracted core of commit abddbb1,
 with a scratch copy of bench/chain.sp whose LO coupling capacitors are a
@@ -1301,7 +1337,7 @@ sideband. model_agree gives every high-band point the parameters of its one
 point, so that the model at 2.4 GHz reads them without interpolating. The
 model's parameters and their derivation are in the model document.
 
-The chain run of model_agree settles 30 ns where bench/chain.sp settles 90 ns,
+The chain run of model_agree settles 30 ns where bench/chain.sp then settled 90 ns,
 because no mismatch offset drifts at a nominal corner. With 30 ns the chain's
 suppression moved by 0.001 dB at typical, 0.02 dB at slow and 0.50 dB at fast
 (78.26 to 77.76 dBc, near the numerical floor) against whole bench runs with
@@ -1541,7 +1577,7 @@ its corner, its 2.4 GHz point riding on a transistor chain run as in
 model_agree, with the chain deck's LO power set to ``plo`` (``--at plo=-6,0``),
 and then runs the model at the model bench's sweep frequencies, seven in the low
 band and eight in the high band, with 30 ns of settle and three periods of the
-60 MHz baseband. The extraction here keeps the chain bench's 90 ns settle.
+60 MHz baseband. The extraction here keeps the chain bench's settle (70 ns).
 Each run writes one row a frequency to sweep.csv. The model's
 carrier comes from the offsets that the extraction finds, so its feedthrough
 is that of the model and not of the chain (-57.2 dBc against -88.5 dBc at

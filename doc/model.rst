@@ -110,10 +110,10 @@ conversion but not for the last hundredth of a degree of the quadrature.
 The model_agree bench holds the model against the transistor chain at 2.4 GHz.
 Its 2.4 GHz point runs on inside the transistor chain run after the chain's
 own window and gives every parameter of the model there. That run settles
-30 ns rather than the chain bench's 90 ns, which only its mismatch samples
-need: at the three nominal corners the shorter settle moved the chain's
-suppression by 0.02 dB at typical and slow and by 0.5 dB at fast, near
-78 dBc.
+30 ns rather than the chain bench's 70 ns, which only its mismatch samples
+need. At the three nominal corners 30 ns moved the chain's suppression by
+0.02 dB at typical and slow and by 0.5 dB at fast, near 78 dBc, against the
+90 ns that the chain bench settled when this was measured.
 
 The quadrature of the model is the phase of the limiter outputs. The Q path's
 conversion against the I path's under a DC step was tried as the quadrature

@@ -18,10 +18,10 @@ from measure.raw import RawError
 from measure.tone import MeasureError
 from tools.run_cpu import COMMAND_LINE, own_seconds
 
-# The chain bench settles 90 ns because its mismatch samples drift that long.
+# The chain bench settles 70 ns because its mismatch samples drift that long.
 # No offset drifts at a nominal corner, so this run settles 30 ns, which moved
 # the suppression by 0.02 dB at typical and slow and by 0.5 dB near 78 dBc at
-# fast against 90 ns.
+# fast against 90 ns, the chain's settle when it was measured.
 CHAIN_SETTLE = "30n"
 
 
