@@ -76,13 +76,21 @@ def main():
         print(f"seed {seed:4d}  {shown}" + (f"  {cpu:.1f} s" if cpu else ""))
     if not errors:
         return 1
+    figures = spread(errors)
+    print(f"{len(errors)} of {len(results)} seeds: mean {figures['mean']:+.3f}, sigma {figures['sigma']:.3f}, "
+          f"rms {figures['rms']:.3f}, largest {figures['largest']:.3f} deg")
+    return 0 if len(errors) == len(results) else 1
+
+
+def spread(errors):
+    """Mean, sample sigma, rms and largest magnitude of the phase errors."""
+    if not errors:
+        raise ValueError("no phase errors")
     count = len(errors)
     mean = sum(errors) / count
     sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / (count - 1)) if count > 1 else 0.0
     rms = math.sqrt(sum(e * e for e in errors) / count)
-    print(f"{count} of {len(results)} seeds: mean {mean:+.3f}, sigma {sigma:.3f}, rms {rms:.3f}, "
-          f"largest {max(abs(e) for e in errors):.3f} deg")
-    return 0 if count == len(results) else 1
+    return {"mean": mean, "sigma": sigma, "rms": rms, "largest": max(abs(e) for e in errors)}
 
 
 if __name__ == "__main__":
