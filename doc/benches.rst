@@ -1308,8 +1308,8 @@ Table 10 lists the runs of each bench at one corner.
      - seven band points
      - the chain deck at 0.3, 0.9 and 1.5 GHz (low band) and 1.5, 2.4, 3.0
        and 5.0 GHz (high band), 3 ns of settle and windows 0 to 2, step of
-       1/50 of an LO period. At 2.4 GHz window 3 follows and the Gm
-       collector currents are saved
+       1/50 of an LO period, the quad collector currents saved. At 2.4 GHz
+       window 3 follows and the Gm collector currents are saved
      - LO quadrature and zt at each point, and at 2.4 GHz the Gm curve,
        carrier offsets and output saturation
    * - model
@@ -1322,7 +1322,7 @@ Table 10 lists the runs of each bench at one corner.
      - chain
      - bench/chain.sp with a 30 ns settle to the end of its window, then the
        tones faded out and the band point at 2.4 GHz (windows 0 to 3) with
-       the Gm collector currents saved
+       the Gm and quad collector currents saved
      - chain ssb_dbc and wanted_dbm, and every model parameter at 2.4 GHz
    * - model_agree
      - model at 2.4 GHz
@@ -1417,6 +1417,46 @@ model bench, which no row reads, moved more (56.33 against 57.35 dBc and
 now come from that short run. The CPU times of the split benches were taken
 while other simulations ran, and the block runs took 90 to 147 s against 85
 to 94 s before, so the times compare within each run only.
+
+With the two-stage limiter the row failed at fast in the clean-clone CI of
+commit fa207af: 26.759 dB, the chain at 69.779 dBc and the model at 96.538.
+The model took its quadrature from the limiter output voltages, whose
+fundamentals at fast were 0.001 degree from quadrature while the quads
+converted with 0.020 degree. It now takes it from the quads' switching
+functions (model document, section 3; design note "Model LO quadrature at the
+quads"). Table 11a gives model_agree before and after, each run as
+``signoff sim signoff/haute_quad.toml model_agree --corner CORNER`` on
+2026-12-23, before on the tree of commit fa207af and after on the draft of
+the commit that carries this paragraph.
+
+.. list-table:: Table 11a. model_agree with the quadrature from the limiter outputs and from the quads
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - chain ssb_dbc
+     - model ssb_dbc, limiter outputs
+     - ssb_agree_db
+     - model ssb_dbc, quads
+     - ssb_agree_db
+   * - typical
+     - 59.215
+     - 60.670
+     - 1.455
+     - 59.382
+     - 0.167
+   * - slow
+     - 55.385
+     - 56.533
+     - 1.148
+     - 56.000
+     - 0.615
+   * - fast
+     - 69.779
+     - 96.538
+     - 26.759
+     - 71.734
+     - 1.955
 
 With the mixer output loaded by 1 pF (the planted fault) the model bench
 gave flat_high_db of 4.349, 4.219 and 4.395 dB at typical, slow and fast,

@@ -19,12 +19,15 @@ over omega, and the limiters divide both by the LO amplitude:
 
    s      = -d v_lo/dt / omega
    lo_i   = v_lo / sqrt(v_lo^2 + s^2)
-   lo_q   = -(s cos(lo_phase) + v_lo sin(lo_phase)) / sqrt(v_lo^2 + s^2)
+   lo_q   = -g (s cos(lo_phase) + v_lo sin(lo_phase)) / sqrt(v_lo^2 + s^2)
+   g      = 10^(lo_amp / 20)
 
-so that lo_q leads lo_i by 90 degrees plus ``lo_phase``. Both have unit
-amplitude, because the quads switch hard and the few thousandths of a dB by
-which the limiter outputs differ do not reach the conversion (design note
-"Model quadrature and the limiter amplitude"). Each Gm stage gives
+so that lo_q leads lo_i by 90 degrees plus ``lo_phase`` and is ``lo_amp`` dB
+larger. Both are taken from the quads' switching functions, not from the
+limiter output voltages: with the two-stage limiter the I and Q outputs differ
+in shape at fast, so that their zero crossings and their fundamentals give
+different phases, and the conversion follows the share of current that each
+quad steers (design note "Model LO quadrature at the quads"). Each Gm stage gives
 the difference of its two collector currents, with the trim DAC sinks added
 on the collector nodes:
 
@@ -66,7 +69,11 @@ low band (suffixes l1 to l3) and 1.5, 2.4, 3.0 and 5.0 GHz in the high band
    * - lo_phase_*
      - degree
      - phase by which Q leads I less 90 degrees
-     - limiter outputs, window 0 of each band-point run
+     - the quads' switching functions, window 0 of each band-point run
+   * - lo_amp_*
+     - dB
+     - Q over I amplitude of the switching functions
+     - the same fundamentals
    * - zt_*
      - dB ohm
      - conversion from commutated current to the open-circuit output
@@ -115,7 +122,12 @@ need. At the three nominal corners 30 ns moved the chain's suppression by
 0.02 dB at typical and slow and by 0.5 dB at fast, near 78 dBc, against the
 90 ns that the chain bench settled when this was measured.
 
-The quadrature of the model is the phase of the limiter outputs. The Q path's
+The quadrature of the model is the phase and amplitude of the quads'
+switching functions: each side's collector current to out_p less that to
+out_n over their sum, the two sides subtracted, its fundamental in window 0.
+Until the two-stage limiter it was the phase of the limiter outputs, which at
+fast put the model 26.8 dB above the chain (design note "Model LO quadrature
+at the quads"). The Q path's
 conversion against the I path's under a DC step was tried as the quadrature
 error and overstated the image by 7 dB (design note "Model quadrature from
 DC-stepped paths"), so it is printed in the bench's log only.

@@ -43,10 +43,13 @@ parameter real f_h2 = 2.4e9;
 parameter real f_h3 = 3.0e9;
 parameter real f_h4 = 5.0e9;
 
-// ---- LO quadrature at the limiter outputs, Q leading I less 90 degrees -------
+// ---- LO quadrature at the quads' switching functions --------------------------
+// phase: Q leading I less 90 degrees; amplitude: Q over I, dB
 
 parameter real lo_phase_l1 = 0, lo_phase_l2 = 0, lo_phase_l3 = 0;
 parameter real lo_phase_h1 = 0, lo_phase_h2 = 0, lo_phase_h3 = 0, lo_phase_h4 = 0;
+parameter real lo_amp_l1 = 0, lo_amp_l2 = 0, lo_amp_l3 = 0;
+parameter real lo_amp_h1 = 0, lo_amp_h2 = 0, lo_amp_h3 = 0, lo_amp_h4 = 0;
 
 // ---- conversion transimpedance of quads, summing load and balun, dB ohm ------
 
@@ -71,7 +74,7 @@ parameter real trim_qn = 0;
 
 parameter real v_sat = 10 from (0:inf);
 
-real omega, phase, zt;
+real omega, phase, gain_q, zt;
 real v_lo, v_quad, envelope, lo_i, lo_q;
 real v_i, v_q, i_i, i_q, v_open;
 
@@ -82,13 +85,18 @@ analog begin
     if (band == 0) begin
         phase = `TABLE(flo, f_l1, f_l2, f_l3, f_l3 + 1,
                        lo_phase_l1, lo_phase_l2, lo_phase_l3, lo_phase_l3);
+        gain_q = `TABLE(flo, f_l1, f_l2, f_l3, f_l3 + 1,
+                        lo_amp_l1, lo_amp_l2, lo_amp_l3, lo_amp_l3);
         zt = `TABLE(flo, f_l1, f_l2, f_l3, f_l3 + 1, zt_l1, zt_l2, zt_l3, zt_l3);
     end else begin
         phase = `TABLE(flo, f_h1, f_h2, f_h3, f_h4,
                        lo_phase_h1, lo_phase_h2, lo_phase_h3, lo_phase_h4);
+        gain_q = `TABLE(flo, f_h1, f_h2, f_h3, f_h4,
+                        lo_amp_h1, lo_amp_h2, lo_amp_h3, lo_amp_h4);
         zt = `TABLE(flo, f_h1, f_h2, f_h3, f_h4, zt_h1, zt_h2, zt_h3, zt_h4);
     end
     phase = phase * `M_PI / 180;
+    gain_q = pow(10, gain_q / 20);
     zt = pow(10, zt / 20);
 
     // ---- LO termination
@@ -106,9 +114,9 @@ analog begin
     // amplitude squared, so dividing by it keeps the phase and drops the level.
     envelope = sqrt(v_lo * v_lo + v_quad * v_quad + 1e-12);
     lo_i = v_lo / envelope;
-    // The quads switch hard, so the few thousandths of a dB by which the
-    // limiter outputs differ in amplitude do not reach the conversion.
-    lo_q = -(v_quad * cos(phase) + v_lo * sin(phase)) / envelope;
+    // The quads' switching functions, measured, set the phase and the
+    // amplitude of Q against I; both reach the conversion.
+    lo_q = -gain_q * (v_quad * cos(phase) + v_lo * sin(phase)) / envelope;
 
     // ---- baseband inputs
     I(bbip, gnd) <+ (V(bbip, gnd) - v_cm) / r_in;

@@ -180,6 +180,7 @@ def chain_point_parameters(point, frequency):
     # every high-band point at this one, since the model runs at this LO alone
     for label in ("h1", "h2", "h3", "h4"):
         values[f"lo_phase_{label}"] = lo.phase_deg
+        values[f"lo_amp_{label}"] = lo.amplitude_db
         values[f"zt_{label}"] = zt
     values.update(i_off_i=offset_i, i_off_q=offset_q, v_sat=saturation(linear, measured))
     gm_dc = (zero["gm_i"], zero["gm_q"])
@@ -187,20 +188,21 @@ def chain_point_parameters(point, frequency):
 
 
 def chain_setup(run, header, netlist):
-    """The chain deck of this corner and sample, its top level and Gm devices."""
+    """The chain deck of this corner and sample, its top level, Gm devices and quad devices."""
     netlist_text = Path(netlist).read_text()
     top = run / "haute_quad_top.sp"
     top.write_text(decks.top_level(ROOT, netlist_text))
     chain = decks.chain_deck(ROOT, header, netlist, top)
     dut = decks.instance_of(chain, "haute_quad")
-    return top, chain, dut, decks.gm_devices(netlist_text, top.read_text(), dut)
+    return (top, chain, dut, decks.gm_devices(netlist_text, top.read_text(), dut),
+            decks.quad_devices(netlist_text, top.read_text(), dut))
 
 
 # ---- rank ---------------------------------------------------------------------
 
 def rank(run, header, netlist):
     """Gm DC differences at the operating point and the feedthrough that they alone give."""
-    _, chain, _, devices = chain_setup(run, header, netlist)
+    _, chain, _, devices, _ = chain_setup(run, header, netlist)
     saves = [path for paths in devices.values() for path in paths]
     folder = run / "op"
     simulate(folder, operating_deck(chain, saves, ROOT), ["op_zero.raw", "op_step.raw"])
@@ -239,7 +241,7 @@ def chain_job(run, name, chain, code_i, code_q):
 
 
 def search(run, header, netlist):
-    top, chain, dut, devices = chain_setup(run, header, netlist)
+    top, chain, dut, devices, quads = chain_setup(run, header, netlist)
     colder = decks.chain_deck(ROOT, header_at(run, header, COLD_C), netlist, top)
     hotter = decks.chain_deck(ROOT, header_at(run, header, HOT_C), netlist, top)
 
@@ -247,8 +249,7 @@ def search(run, header, netlist):
     frequency = decks.parameter(chain, "flo")
     release = decks.parameter(chain, "settle") + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb")
     plan = decks.plan(frequency, 1, True, after=release)
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
-    saves += [f"v({dut}.{net})" for net in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
+    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + model_bench.quad_saves(quads)
     saves += [path for paths in devices.values() for path in paths]
     point_deck = decks.chain_point_deck(with_codes(chain, 0, 0), plan, model_bench.STEP_V,
                                         model_bench.LARGE_V, saves, dut)
@@ -260,7 +261,7 @@ def search(run, header, netlist):
              "dac": (run / "dac", dac_deck(header, netlist), ["trim_dac.txt"])}
     seconds = run_all(first)
 
-    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut)
+    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut, quads)
     values, gm_dc = chain_point_parameters(point, frequency)
     model_bench.write_parameters(run / "model.params", values, os.environ.get("SIGNOFF_CORNER", ""))
     sinks = read_sinks(run / "dac" / "trim_dac.txt")

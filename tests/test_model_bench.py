@@ -9,7 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "model"))
 
+import numpy as np
+
 import agree
+import decks
 import run as model_bench
 from measure.modulator import PathQuadrature
 
@@ -71,6 +74,12 @@ class ReferenceParameters(unittest.TestCase):
         twice, _ = agree.reference_parameters(point(200 + 0j, 200j), REFERENCE)
         self.assertAlmostEqual(twice["zt_h3"] - once["zt_h3"], 20 * math.log10(2), places=9)
 
+    def test_amplitude_at_every_label(self):
+        values, _ = agree.reference_parameters(point(100 + 0j, 100j), REFERENCE)
+        for label in ("h1", "h2", "h3", "h4"):
+            self.assertAlmostEqual(values[f"lo_amp_{label}"], 0.001, places=12)
+        self.assertNotIn("lo_amp_l1", values)
+
     def test_phase_keeps_its_sign(self):
         values, _ = agree.reference_parameters(point(100 + 0j, 100j, phase_deg=-0.4), REFERENCE)
         self.assertAlmostEqual(values["lo_phase_h1"], -0.4, places=12)
@@ -93,6 +102,70 @@ class ReferencePoint(unittest.TestCase):
             model_bench.reference_point(CHAIN.format(flo="2.2g", band=1))
         with self.assertRaises(model_bench.BenchError):
             model_bench.reference_point(CHAIN.format(flo="2.4g", band=0))
+
+
+# A made-up mixer with the port order of circuit/mixer.sp and two devices a
+# quad position, written for these tests.
+MIXER = """.subckt mixer_cell vr gnd vcm bbp bbn lop lon out_p out_n coll_p coll_n
+xqgp1 coll_p bbp emit gnd npn13G2 Nx=1
+xqgn1 coll_n bbn emit gnd npn13G2 Nx=1
+xqsa1 out_n lop coll_p gnd npn13G2 Nx=1
+xqsa2 out_n lop coll_p gnd npn13G2 Nx=1
+xqsb1 out_p lon coll_p gnd npn13G2 Nx=1
+xqsb2 out_p lon coll_p gnd npn13G2 Nx=1
+xqsc1 out_p lop coll_n gnd npn13G2 Nx=1
+xqsc2 out_p lop coll_n gnd npn13G2 Nx=1
+xqsd1 out_n lon coll_n gnd npn13G2 Nx=1
+xqsd2 out_n lon coll_n gnd npn13G2 Nx=1
+.ends
+.subckt mixer vr gnd vcm bbip bbin bbqp bbqn lo_ip lo_in lo_qp lo_qn out_p out_n
+xcell_i vr gnd vcm bbip bbin lo_ip lo_in out_p out_n cip cin mixer_cell
+xcell_q vr gnd vcm bbqp bbqn lo_qp lo_qn out_p out_n cqp cqn mixer_cell
+.ends
+"""
+TOP = """.subckt haute_quad vr gnd
+xmixer vr gnd vcm a b c d e f g h out_p out_n mixer
+.ends
+"""
+
+
+class QuadDevices(unittest.TestCase):
+
+    def test_eight_positions_of_two(self):
+        quads = decks.quad_devices(MIXER, TOP, "xdut")
+        self.assertEqual(len(quads), 8)
+        self.assertEqual(quads["i", "p", "n"], ["@q.xdut.xmixer.xcell_i.xqsa1.qnpn13g2[ic]",
+                                                "@q.xdut.xmixer.xcell_i.xqsa2.qnpn13g2[ic]"])
+        self.assertEqual(quads["q", "n", "p"][0], "@q.xdut.xmixer.xcell_q.xqsc1.qnpn13g2[ic]")
+
+    def test_gm_devices_are_not_quads(self):
+        gm = decks.gm_devices(MIXER, TOP, "xdut")
+        self.assertEqual(gm["i", "p"], ["@q.xdut.xmixer.xcell_i.xqgp1.qnpn13g2[ic]"])
+        for paths in decks.quad_devices(MIXER, TOP, "xdut").values():
+            self.assertFalse(any(".xqg" in path for path in paths))
+
+    def test_missing_quad_device_fails(self):
+        with self.assertRaises(decks.DeckError):
+            decks.quad_devices(MIXER.replace("xqsd2 out_n lon coll_n", "xqsd2 out_n vcm coll_n"), TOP, "xdut")
+
+
+class SwitchingFunction(unittest.TestCase):
+
+    def plot(self, steer_i, steer_q):
+        """Collector currents of 1 mA a side, split by the given steering (-1 to 1)."""
+        vectors = {}
+        quads = decks.quad_devices(MIXER, TOP, "xdut")
+        for (cell, side, out), paths in quads.items():
+            steer = {"i": steer_i, "q": steer_q}[cell] * (1 if side == "p" else -1)
+            share = (1 + steer) / 2 if out == "p" else (1 - steer) / 2
+            for path in paths:
+                vectors[f"i({path})"] = 0.5e-3 * share
+        return vectors, quads
+
+    def test_sides_add(self):
+        vectors, quads = self.plot(np.array([0.5, -0.5]), np.array([0.25, 0.0]))
+        self.assertTrue(np.allclose(model_bench.switching_function(vectors, quads, "i"), [1.0, -1.0]))
+        self.assertTrue(np.allclose(model_bench.switching_function(vectors, quads, "q"), [0.5, 0.0]))
 
 
 if __name__ == "__main__":

@@ -48,6 +48,7 @@ def reference_parameters(point, reference):
     for key, other in model_bench.LABELS.items():
         if key[0] == reference[0]:
             values[f"lo_phase_{other}"] = values[f"lo_phase_{label}"]
+            values[f"lo_amp_{other}"] = values[f"lo_amp_{label}"]
             values[f"zt_{other}"] = values[f"zt_{label}"]
     return values, notes
 
@@ -63,16 +64,16 @@ def compare(run, header, netlist):
     reference = model_bench.reference_point(chain)
     dut = decks.instance_of(chain, "haute_quad")
     devices = decks.gm_devices(netlist_text, top.read_text(), dut)
+    quads = decks.quad_devices(netlist_text, top.read_text(), dut)
 
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
-    saves += [f"v({dut}.{net})" for net in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
+    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + model_bench.quad_saves(quads)
     saves += [path for paths in devices.values() for path in paths]
     release = decks.parameter(chain, "settle") + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb")
     plan = decks.plan(reference[1], 1, True, after=release)
     deck = decks.chain_point_deck(chain, plan, model_bench.STEP_V, model_bench.LARGE_V, saves, dut)
     seconds = {"chain": model_bench.simulate(run / "chain", deck, ["chain.raw"])}
 
-    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut)
+    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut, quads)
     values, notes = reference_parameters(point, reference)
     figures = model_bench.chain_figures(run / "chain")
 

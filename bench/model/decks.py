@@ -263,39 +263,78 @@ def gm_devices(netlist_text, top_text, top_instance):
     The Gm devices are the npn13G2 instances of the Gilbert cell whose base is
     one of the cell's baseband ports (the fourth and fifth).
     """
-    subckts = {}
-    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", netlist_text + "\n" + top_text):
-        subckts[name.lower()] = ([port.lower() for port in ports.split() if "=" not in port], body)
+    def side(nodes, ports):
+        return {ports[3]: "p", ports[4]: "n"}.get(nodes[1])
 
-    def instances(body, cell):
-        found = []
-        for line in body.replace("\n+", " ").splitlines():
-            words = re.split(r"\s+\S+\s*=", line.strip())[0].split()
-            if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() == cell:
-                found.append(([node.lower() for node in words[1:-1]], words[0].lower()))
-        return found
+    devices = _cell_devices(netlist_text, top_text, top_instance, side)
+    if len(devices) != 4 or len({len(paths) for paths in devices.values()}) != 1:
+        raise DeckError("the Gm devices of the two cells do not pair up")
+    return devices
 
-    if "haute_quad" not in subckts or "mixer" not in subckts:
+
+def quad_devices(netlist_text, top_text, top_instance):
+    """Paths of the switching quads' npn13G2 devices, as {(cell, side, out): [path]}.
+
+    A quad device has its base on one of the cell's LO ports (the sixth and
+    seventh), its emitter on a Gm collector (side p or n, the tenth and
+    eleventh ports) and its collector on an output (out p or n, the eighth and
+    ninth). The collector currents of a side give that side's switching
+    function, (i to out p less i to out n) over their sum.
+    """
+    def side_and_out(nodes, ports):
+        sides, outs = {ports[9]: "p", ports[10]: "n"}, {ports[7]: "p", ports[8]: "n"}
+        if nodes[1] in ports[5:7] and nodes[2] in sides and nodes[0] in outs:
+            return sides[nodes[2]], outs[nodes[0]]
+        return None
+
+    devices = _cell_devices(netlist_text, top_text, top_instance, side_and_out)
+    if len(devices) != 8 or len({len(paths) for paths in devices.values()}) != 1:
+        raise DeckError("the switching quads of the two cells do not pair up")
+    return devices
+
+
+def _cell_devices(netlist_text, top_text, top_instance, classify):
+    """Collector-current paths of the mixer cells' npn13G2 devices, keyed by cell and classify's key.
+
+    classify(nodes, ports) gives a device's key within its cell, or None to
+    leave it out; nodes and ports are those of the mixer_cell subcircuit.
+    """
+    subckts = _subckts(netlist_text + "\n" + top_text)
+    if "haute_quad" not in subckts or "mixer" not in subckts or "mixer_cell" not in subckts:
         raise DeckError("the top level or the mixer is missing")
-    mixers = instances(subckts["haute_quad"][1], "mixer")
-    cells = instances(subckts["mixer"][1], "mixer_cell")
-    if len(mixers) != 1 or len(cells) != 2 or "mixer_cell" not in subckts:
+    mixers = _instances(subckts["haute_quad"][1], "mixer")
+    cells = _instances(subckts["mixer"][1], "mixer_cell")
+    if len(mixers) != 1 or len(cells) != 2:
         raise DeckError("expected one mixer of two Gilbert cells")
     ports, body = subckts["mixer_cell"]
-    base_p, base_n = ports[3], ports[4]
     devices = {}
     for _, cell in cells:
         label = "i" if cell.endswith("_i") else "q" if cell.endswith("_q") else None
         if label is None:
             raise DeckError(f"cannot tell whether {cell} is the I or the Q cell")
-        for nodes, name in instances(body, "npn13g2"):
-            side = {base_p: "p", base_n: "n"}.get(nodes[1])
-            if side:
-                devices.setdefault((label, side), []).append(
-                    f"@q.{top_instance}.{mixers[0][1]}.{cell}.{name}.qnpn13g2[ic]")
-    if len(devices) != 4 or len({len(paths) for paths in devices.values()}) != 1:
-        raise DeckError("the Gm devices of the two cells do not pair up")
+        for nodes, name in _instances(body, "npn13g2"):
+            key = classify(nodes, ports)
+            if key is not None:
+                key = (label,) + (key if isinstance(key, tuple) else (key,))
+                devices.setdefault(key, []).append(f"@q.{top_instance}.{mixers[0][1]}.{cell}.{name}.qnpn13g2[ic]")
     return devices
+
+
+def _subckts(text):
+    found = {}
+    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        found[name.lower()] = ([port.lower() for port in ports.split() if "=" not in port], body)
+    return found
+
+
+def _instances(body, cell):
+    """(nodes, name) of each instance of cell in a subcircuit body."""
+    found = []
+    for line in body.replace("\n+", " ").splitlines():
+        words = re.split(r"\s+\S+\s*=", line.strip())[0].split()
+        if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() == cell:
+            found.append(([node.lower() for node in words[1:-1]], words[0].lower()))
+    return found
 
 
 # ---- model runs -------------------------------------------------------------

@@ -78,15 +78,21 @@ def simulate(folder, deck, raws):
 
 # ---- band-point measurement ---------------------------------------------------
 
-def measure_point(raw, plan, devices, dut):
-    """Phasors, pin levels and, where saved, Gm currents of each window of one band-point run."""
+def measure_point(raw, plan, devices, dut, quads):
+    """Phasors, pin levels and, where saved, Gm currents of each window of one band-point run.
+
+    The LO quadrature is taken where it converts: from the quads' switching
+    functions, each side's collector current to out p less that to out n over
+    their sum, in the first window. The limiter outputs' fundamentals miss the
+    part of the I and Q waveforms' difference in shape that moves their zero
+    crossings (0.14 degree against 0.001 at fast, design note "Model LO
+    quadrature at the quads").
+    """
     plot = read_raw(raw)
     time = plot["time"]
     frequency = plan.frequency
     output = plot["rfload"]
     currents = {key: sum(plot[f"i({path})"] for path in paths) for key, paths in (devices or {}).items()}
-    lo_i = plot[f"{dut}.lo_ip"] - plot[f"{dut}.lo_in"]
-    lo_q = plot[f"{dut}.lo_qp"] - plot[f"{dut}.lo_qn"]
     windows = []
     for start, stop in plan.windows:
         window = {"carrier": phasor(time, output, frequency, start, stop),
@@ -96,8 +102,23 @@ def measure_point(raw, plan, devices, dut):
             window[f"gm_{cell}"] = average(time, currents[cell, "p"] - currents[cell, "n"], start, stop)
         windows.append(window)
     start, stop = plan.windows[0]
-    lo = lead(phasor(time, lo_i, frequency, start, stop), phasor(time, lo_q, frequency, start, stop))
+    switching = {cell: switching_function(plot, quads, cell) for cell in ("i", "q")}
+    lo = lead(phasor(time, switching["i"], frequency, start, stop),
+              phasor(time, switching["q"], frequency, start, stop))
     return lo, windows
+
+
+def switching_function(plot, quads, cell):
+    """Switching function of one cell's quad: the sum of its two sides' current steering."""
+    total = 0.0
+    for side, sign in (("p", 1), ("n", -1)):
+        to_p, to_n = (sum(plot[f"i({path})"] for path in quads[cell, side, out]) for out in ("p", "n"))
+        total = total + sign * (to_p - to_n) / (to_p + to_n)
+    return total
+
+
+def quad_saves(quads):
+    return [path for paths in quads.values() for path in paths]
 
 
 def thevenin(frequency):
@@ -145,8 +166,9 @@ def parameters(points, reference):
         conv_q = conversion(on_q["carrier"], zero["carrier"], step_q)
         paths = lead(conv_i, conv_q)
         values[f"lo_phase_{label}"] = lo.phase_deg
+        values[f"lo_amp_{label}"] = lo.amplitude_db
         values[f"zt_{label}"] = 20 * math.log10(abs(conv_i) * thevenin(frequency))
-        notes.append(f"# band {band} {frequency / 1e9:.2f} GHz: LO Q leads by {lo.phase_deg:+.4f} deg "
+        notes.append(f"# band {band} {frequency / 1e9:.2f} GHz: LO at the quads, Q leads by {lo.phase_deg:+.4f} deg "
                      f"{lo.amplitude_db:+.4f} dB, DC-stepped paths {paths.phase_deg:+.4f} deg "
                      f"{paths.amplitude_db:+.4f} dB, conversion {20 * math.log10(abs(conv_i)):.3f} dBohm")
 
@@ -231,10 +253,10 @@ def block_runs(run, chain, netlist_text, top, on_chain):
     window, and the chain's figures are returned as well; otherwise it is a
     short run like the other points and no chain runs.
     """
-    devices = decks.gm_devices(netlist_text, top.read_text(), decks.instance_of(chain, "haute_quad"))
     dut = decks.instance_of(chain, "haute_quad")
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
-    saves += [f"v({dut}.{net})" for net in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
+    devices = decks.gm_devices(netlist_text, top.read_text(), dut)
+    quads = decks.quad_devices(netlist_text, top.read_text(), dut)
+    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + quad_saves(quads)
     currents = [path for paths in devices.values() for path in paths]
     reference = reference_point(chain)
 
@@ -261,7 +283,7 @@ def block_runs(run, chain, netlist_text, top, on_chain):
         seconds = {key: future.result() for key, future in futures.items()}
 
     points = {key: measure_point(jobs[key][0] / jobs[key][2][0], plans[key],
-                                 devices if key == reference else None, dut)
+                                 devices if key == reference else None, dut, quads)
               for key in BAND_POINTS}
     values, notes = parameters(points, reference)
     figures = chain_figures(run / "chain") if on_chain else None
