@@ -53,7 +53,7 @@ architecture's simulation budget.
    * - chain
      - wanted_dbm, ssb_dbc, lo_ft_dbc, icc_ma
      - 2.4 GHz LO at -6 dBm, 60 MHz baseband at 400 mV peak differential,
-       coherent. 70 ns to settle, then two baseband periods (33.3 ns) with a
+       coherent. 70 ns to settle, then one baseband period (16.7 ns) with a
        4 ps largest step. Supply current averaged over the same window.
      - 142 s (typical)
      - 3 min
@@ -139,7 +139,7 @@ extracted core. Its settle is checked in section 4.
 
 chain_post.py reads the output voltage across the 50 ohm load and evaluates
 the Fourier integral of the piecewise-linear waveform exactly at f_LO + f_BB,
-f_LO - f_BB and f_LO over the two baseband periods, so no harmonic folds onto
+f_LO - f_BB and f_LO over the baseband period of its window, so no harmonic folds onto
 the tones. The levels are peak power into 50 ohm. ssb_dbc is wanted over
 image and lo_ft_dbc is carrier over wanted.
 
@@ -649,6 +649,20 @@ suppression and feedthrough of the runs without mismatch are left out: their
 feedthrough near -80 dBc is the numerical floor, and it wanders by up to
 0.07 dB between windows from 50 ns to 180 ns with no trend (typical -81.08 to
 -81.19 dBc, slow -79.27 to -79.35 dBc, fast -83.40 to -83.51 dBc).
+
+The window is one baseband period, where it was two. Every tone that the post
+script reads (the wanted sideband, the image, the carrier and the counter
+third-order product) lies on a multiple of fbb, so one period separates them
+exactly once the output repeats. From the same 18 runs of 180 ns, a window of
+one period from 70 ns read within 0.014 dB of the two-period window from
+180 ns in suppression and within 0.004 dB in the feedthrough of every mismatch
+sample (largest: slow sample 4, 0.012 dB of suppression), against 0.009 and
+0.003 dB for two periods from 70 ns; the wanted sideband and the supply
+current moved by less than 0.001 dB and 0.001 mA. The nominal runs'
+feedthrough near -80 dBc moved by up to 0.078 dB (slow), within the wander
+given above. The shorter window takes 16.7 ns off each 103 ns run. The
+windows were read from the records of the 180 ns run with measure/spectrum.py,
+on 2026-12-23.
 
 The chain's 90 ns settle was traced on the extracted core of commit abddbb1,
 with a scratch copy of bench/chain.sp whose LO coupling capacitors are a
