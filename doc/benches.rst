@@ -524,6 +524,67 @@ outputs 4 um. The difference is the same for I and Q (ppf_ip and ppf_in
 together carry 0.2 fF more than ppf_qp and ppf_qn), so it does not tilt I
 against Q, and it will change with the limiter's input pins.
 
+Each limiter's two inputs were then routed from the filter as a pair of equal
+length that jogs together and fans out at the limiter, with the p input on
+the outer column (layout/lo_core.py). Table 2e gives the core after that
+change, from ``python3 tools/coupling_table.py build/extracted/lo_core.spice``
+(the command that ``make coupling`` runs) on the extraction of commit 8f25127,
+whose layout is that of commit d4d5216, on 2026-12-23. The ground line now
+spreads by 0.89 % and no line by more than 1.40 %.
+
+.. list-table:: Table 2e. Coupling of the filter outputs, limiter inputs routed as pairs
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Net, from ppf_ip (fF)
+     - ppf_ip
+     - ppf_qp
+     - ppf_in
+     - ppf_qn
+     - Spread (%)
+   * - gnd
+     - 62.741
+     - 62.556
+     - 62.207
+     - 62.187
+     - 0.89
+   * - ppf_qp
+     - 6.018
+     - 6.037
+     - 6.015
+     - 5.953
+     - 1.40
+   * - ppf_in
+     - 9.590
+     - 9.632
+     - 9.590
+     - 9.632
+     - 0.43
+   * - ppf_qn
+     - 5.953
+     - 6.018
+     - 6.037
+     - 6.015
+     - 1.40
+   * - xppf_s2_qn
+     - 3.828
+     - 3.813
+     - 3.847
+     - 3.812
+     - 0.92
+   * - xlim_i_base_p
+     - 1.914
+     - 1.914
+     - 1.896
+     - 1.896
+     - 0.95
+   * - xppf_xsw3_ip_plate_b
+     - 1.600
+     - 1.600
+     - 1.600
+     - 1.600
+     - 0.00
+
 4. Settling
 ===========
 
@@ -576,7 +637,8 @@ and without the tripled settle. The figures against settle that chose these
 values are in the design notes "LO bench settling in the low band", "Chain
 bench settling under mismatch" and "Compression steps drift after each edge".
 
-The three-stage limiter and the extracted core came after these runs. Its
+A three-stage limiter and the extracted core came after these runs; the
+limiter has since returned to two stages (design review, finding 24). Its
 stage 2 is AC-coupled through 1 pF into 20 kohm, and the lo bench's high-band
 settle was checked again at the slow corner, 5 GHz and 0 dBm, on the extracted
 core with the filter of commit d0e503a: ``signoff sim signoff/haute_quad.toml

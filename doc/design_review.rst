@@ -207,9 +207,9 @@ findings with their fixes.
        times wider and longer. The suppression came from the limiters' LO
        phase error, set by the capacitance that each npn13G2's area error
        carries, and in one sample from a stage 1 offset that reached the
-       quad as a duty-cycle error. Stage 1 has two Nx=1 devices a side, the
-       later stages are AC-coupled, and a third stage keeps the limiting
-       hard on the drawn filter. The notes on the carrier feedthrough, the
+       quad as a duty-cycle error. Stage 1 has two Nx=1 devices a side and
+       stage 2 is AC-coupled behind emitter followers (finding 24, section
+       6, for the third stage that stood here for a time). The notes on the carrier feedthrough, the
        LO phase error under mismatch and the limiter offset give the runs.
      - sideband_suppression and carrier_feedthrough; make mismatch-record,
        before and after, in the bench document
@@ -316,3 +316,108 @@ above 50 GHz.
        trim_sclk edge to the rising edge of trim_senb.
      - flow_slack_slow and flow_slack_fast, and the stopped-clock case of
        the register's bench (logic_bench)
+
+6. Review of the drawn core: LO core and check
+=============================================
+
+The third step (lo_core drawn and extracted, the model, the trim path) was
+reviewed as a whole and run again on a clean clone. Table 5 lists the
+findings on the LO core and on the check, with the one on the plan's
+follower (37); the findings on the trim path and the model (27 to 33, 38 to
+41) are not built yet and stand on the pending list of the next step.
+
+.. list-table:: Table 5. Review of the drawn core: LO core and check
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The limiter had three gain stages where the specification has two;
+       the third cost about 7 mA and raised the worst limiter phase error
+       over 40 seeds from 0.95 to 1.86 degree.
+     - serious
+     - Two stages: stage 1 two Nx=1 devices a side with 250 ohm loads,
+       four emitter followers a side with their collectors decoupled at
+       2.25 V, and stage 2, AC-coupled, eight Nx=1 a side on a 3 mA tail
+       with 100 ohm loads driving the quad bases (notes on two limiter
+       stages on the drawn core and on the coupling corners). The I and Q
+       outputs of two stages differ in shape at fast, so the model now
+       takes its quadrature from the quads' switching functions (note
+       "Model LO quadrature at the quads").
+     - every lo row at every corner (lo_amplitude_high worst 0.166 dB at
+       fast, 5 GHz, -6 dBm), the Vce rows, supply_current,
+       model_agreement, and make mismatch-record (bench document,
+       section 9)
+   * - 25
+     - The q_n filter output wire crossed the Metal5 wire of a stage-3
+       resistor row, which no other output did (6.86 fF against 5.96 to
+       6.18 fF).
+     - serious
+     - Each filter output runs in a band of its own with the same
+       neighbours and crossings; ``make coupling`` prints the coupling of
+       each output to every net above 1 fF from the extraction.
+     - the coupling tables before and after in the bench document
+       (section 3.10; every line within 2 % across the four phases), and
+       lo_phase_high
+   * - 26
+     - The band switches were placed I outer and Q inner, with about 45 um
+       more Metal4 to the I switches.
+     - serious
+     - One inner and one outer switch for each of I and Q (ip inner with in
+       above it, qn inner with qp below it), and each limiter's two inputs
+       routed from the filter as a pair of equal length with the same
+       bends.
+     - lo_phase_low at 1.5 GHz and lo_phase_matching_low, and the coupling
+       tables
+   * - 34
+     - make check took 1704 s and 183.4 CPU-minutes on a clean clone on 8
+       cores, over both budgets.
+     - serious
+     - The chain settles 70 ns and reads one baseband period; the model
+       bench is split so that the mixer-load fault reruns only its block
+       runs, and model_agree makes the one transistor chain run; the
+       stability bench starts its opened loops from the closed loop's
+       operating point; time steps and settles come from accuracy runs.
+     - the CPU table of make check, recorded in the bench document
+       (section 8)
+   * - 35
+     - The stability bench's operating point at slow and fast was found only
+       after gmin stepping, with hundreds of rppd vmax warnings.
+     - minor
+     - Each opened loop is given the closed loop's operating point as a
+       .nodeset (measure/nodeset.py). The closed loop's own first operating
+       point still goes through gmin stepping.
+     - the stability bench's log, and rail_phase_margin and
+       rail_gain_margin
+   * - 36
+     - make sim failed on a fresh clone after 2 s: lo_core's reduced
+       extraction is written by make layout only.
+     - serious
+     - make sim, make bench and make mismatch-record build the model and the
+       layout first, and .ci/run runs make sim on its clean clone before
+       make check.
+     - .ci/run
+   * - 37
+     - A follower at the quad bases, fed from VR, would put about 1.9 V on
+       the quads at 3.6 V and -40 C instead of 2.45 V.
+     - serious
+     - Stage 2 drives the quad bases directly; the followers sit only
+       between the stages, their collectors decoupled at 2.25 V, feeding the
+       AC-coupled stage 2.
+     - vce_limit, vce_limit_cold_high_supply and p1db_vce_cold_high_supply
+   * - 42
+     - The LO phase row under mismatch held only for CI's five seeds a
+       corner: 16 other samples at typical reached 1.68 degree at 2.4 GHz.
+     - serious
+     - The two-stage limiter and the phase-symmetric wiring above. Over
+       seeds 101 to 140 on the extracted core the phase error at 2.4 GHz has
+       a sigma of 0.354 degree and a largest of 0.887 degree at typical,
+       and 0.371 and 0.954 degree at slow, with nominal errors of 0.113 and
+       0.173 degree; the aim of a 0.3 degree sigma and a nominal error
+       under 0.1 degree is not reached and stands on the pending list.
+     - lo_phase_matching_high, and ``make lo-seeds`` at typical and slow
+       (note on the LO phase under mismatch, Table 2)
