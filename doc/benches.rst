@@ -877,6 +877,30 @@ moved by 0.139 dB in sample 2 (-56.4 dBc) and 0.117 dB in sample 5
 chain's CPU time, the largest part of make check. signoff/pending lists it
 as chain_time_step.
 
+5.1 Linear solver
+-----------------
+
+The chain and lo decks, and the model benches' decks derived from the chain,
+run ngspice's KLU solver (``option klu``) in place of its default sparse
+solver. A solver changes no model and no tolerance, only the round-off of
+each linear solve, and so, through the step control, the time points a
+little. A 20 ns chain run at fast with each solver, side by side, took the
+same 5017 time points and its output differed by at most 3e-8 V against
+0.24 V of swing, for 26.3 s against 32.5 s of CPU time. The whole spec check
+was then run with KLU in every transistor deck (``signoff run
+signoff/haute_quad.toml --only spec`` on the draft of the commit that adds
+this section, 2026-12-23) against the spec check of ``make check`` on the
+same tree with the sparse solver an hour before. Every figure of the chain
+and the model benches came out the same to the printed digit but one
+feedthrough (0.001 dB, slow sample 2), and the lo figures moved by at most
+0.0025 degree (lo_phase_low, typical, 1.5 GHz, 0 dBm) and 0.0001 dB. The
+chain's 18 runs took 2019 s against 2746 s and the lo bench's 66 runs 1688 s
+against 1957 s. The operating point failed with KLU, though, in the p1db
+run at typical and in four of the six ramp runs at 100 ns and 10 us
+(transient operating point, time step too small), where the sparse solver
+converges; those benches, the drive, trim_por and lo_core decks and the
+records' model deck keep the sparse solver.
+
 6. Crossing corners
 ===================
 
