@@ -66,11 +66,7 @@ xdut vcc 0 lop lon bbip bbin bbqp bbqn iref band rfout vddl
 
 .control
 set num_threads=1
-* The KLU solver gave every figure of the sparse solver within 0.003 degree
-* and 0.001 dB, for a seventh to a quarter less CPU time; its operating
-* point failed in the p1db and ramp decks, which keep the sparse solver
-* (benches document, section 5).
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4
 save v(rfload) vvcc#branch
 tran 1p $&tstop 0 $&tmax
 write chain.raw v(rfload) vvcc#branch

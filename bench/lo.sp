@@ -15,11 +15,14 @@ haute-quad lo: LO quadrature at the limiter outputs
 * 0.3 GHz, so the low band settles 24 periods. The AC coupling of limiter
 * stage 2 (20 ns) leaves a slower tail: at 5 GHz on the slow corner a 3 ns
 * settle read 0.045 degree off the 9 ns one, and 27 ns moved it 0.010 degree
-* more, so no band settles less than 9 ns. The record begins a tenth of a
-* period early so that the post script always finds whole periods in it.
+* more, so no band settles less than 9 ns. With the limiter's 25 MHz input
+* corner 40 ns is enough at 0.3 GHz (tripled, 0.004 degree), so no settle is
+* longer; 12 periods at 0.9 GHz were not (0.025 degree). The record begins a
+* tenth of a period early so that the post script always finds whole periods
+* in it.
 .param periods=4 points=100
 .param cycles={band > 0.5 ? 3 : 24}
-.param settle={max(cycles/flo, 9n)}
+.param settle={max(min(cycles/flo, 40n), 9n)}
 .csparam tstep={1/(points*flo)}
 .csparam tstop={settle+periods/flo}
 .csparam tstart={settle-0.1/flo}
@@ -68,9 +71,8 @@ set num_threads=1
 * The high band keeps the default of 7, which moved the phase error by at
 * most 0.023 degree against 1 and takes a quarter less CPU time there.
 * The KLU solver gave every figure of the sparse solver within 0.003 degree
-* and 0.001 dB, for a seventh to a quarter less CPU time; its operating
-* point failed in the p1db and ramp decks, which keep the sparse solver
-* (benches document, section 5).
+* and 0.001 dB for a seventh less CPU time; its operating point failed in
+* other decks, which keep the sparse solver (benches document, section 5.1).
 option method=gear reltol=1e-4 trtol=$&truncation klu
 save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)

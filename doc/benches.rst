@@ -654,6 +654,19 @@ signoff/lo_core.toml, with its 5 ns settle, moved by at most 0.016 degree and
 lo_core --corner slow,typical,fast --at settle=5e-9,1.5e-8``, same tree and
 date).
 
+On the two-stage limiter, whose input corner is 25 MHz, the low band was run
+with 8, 12 and 36 periods of settle against 24 at the three corners, both LO
+powers and 0.3, 0.9 and 1.5 GHz (``signoff sim signoff/haute_quad.toml lo
+--corner typical,slow,fast --samples 0 --at band=0 --at flo=3e8,9e8,1.5e9
+--at plo=-6,0 --at cycles=8,12,36``, on the tree of commit 8f25127,
+2026-12-23; every settle is at least 9 ns, so 8 and 12 periods at 1.5 GHz
+are the same run). Against 36 periods, 24 moved the phase error by at most
+0.013 degree (1.5 GHz) and 12 by up to 0.037 degree (1.5 GHz, 9 ns) and
+0.025 degree (0.9 GHz, fast, 0 dBm, 13.3 ns), over the rule; at 0.3 GHz,
+12 periods (40 ns) moved it by at most 0.004 degree and the amplitude by
+0.0002 dB. The low band keeps 24 periods, and no settle is longer than
+40 ns, which halves the 0.3 GHz runs.
+
 Shorter p1db settles were tried to cut its CPU time, and none is used. At
 typical, ``signoff sim signoff/haute_quad.toml p1db --corner typical --at
 vdd=3.3 --at temp=27 --at settle=2e-8`` against the same with ``--at
@@ -880,26 +893,29 @@ as chain_time_step.
 5.1 Linear solver
 -----------------
 
-The chain and lo decks, and the model benches' decks derived from the chain,
-run ngspice's KLU solver (``option klu``) in place of its default sparse
-solver. A solver changes no model and no tolerance, only the round-off of
-each linear solve, and so, through the step control, the time points a
+The lo deck runs ngspice's KLU solver (``option klu``) in place of its default
+sparse solver. A solver changes no model and no tolerance, only the round-off
+of each linear solve, and so, through the step control, the time points a
 little. A 20 ns chain run at fast with each solver, side by side, took the
 same 5017 time points and its output differed by at most 3e-8 V against
 0.24 V of swing, for 26.3 s against 32.5 s of CPU time. The whole spec check
 was then run with KLU in every transistor deck (``signoff run
-signoff/haute_quad.toml --only spec`` on the draft of the commit that adds
-this section, 2026-12-23) against the spec check of ``make check`` on the
-same tree with the sparse solver an hour before. Every figure of the chain
-and the model benches came out the same to the printed digit but one
-feedthrough (0.001 dB, slow sample 2), and the lo figures moved by at most
-0.0025 degree (lo_phase_low, typical, 1.5 GHz, 0 dBm) and 0.0001 dB. The
-chain's 18 runs took 2019 s against 2746 s and the lo bench's 66 runs 1688 s
-against 1957 s. The operating point failed with KLU, though, in the p1db
-run at typical and in four of the six ramp runs at 100 ns and 10 us
-(transient operating point, time step too small), where the sparse solver
-converges; those benches, the drive, trim_por and lo_core decks and the
-records' model deck keep the sparse solver.
+signoff/haute_quad.toml --only spec`` on a draft over commit 8f25127,
+2026-12-23) against the spec check of ``make check`` on the same tree with
+the sparse solver an hour before. Every figure of the chain and the model
+benches came out the same to the printed digit but one feedthrough
+(0.001 dB, slow sample 2), and the lo figures moved by at most 0.0025 degree
+(lo_phase_low, typical, 1.5 GHz, 0 dBm) and 0.0001 dB. The chain's 18 runs
+took 2019 s against 2746 s and the lo bench's 66 runs 1688 s against 1957 s.
+
+The operating point failed with KLU, though, where the sparse solver
+converges: in the p1db run at typical, in four of the six ramp runs at 100 ns
+and 10 us, and in two of the 30 chain samples of ``make mismatch-record``
+(samples 7 and 24: a singular matrix at a limiter stage-2 base during gmin
+stepping, then a failed transient operating point). Only the lo deck, whose
+66 runs and the seed runs of the LO phase note all converged, keeps KLU; the
+chain, p1db, ramp, drive, trim_por and lo_core decks and the model benches'
+decks keep the sparse solver.
 
 6. Crossing corners
 ===================

@@ -180,8 +180,7 @@ def band_point_deck(chain, band, frequency, plan, step_v, large_v, saves, root):
                            + pwl(drive(plan, levels[path]), 1.5, sign), deck)
     # A truncation-error tolerance of 1, as in the lo bench, in the low band,
     # where 0.3 GHz stopped on the PTAT core's HBT at the fast corner with 7.
-    # The KLU solver, as in the chain and lo benches (benches document, section 5).
-    options = "method=gear reltol=1e-4 klu" + ("" if band else " trtol=1")
+    options = "method=gear reltol=1e-4" + ("" if band else " trtol=1")
     control = f"""
 .control
 set num_threads=1
@@ -380,7 +379,7 @@ ndut lop lon bbip bbin bbqp bbqn rfout 0 hq
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4
 {''.join(runs)}
 * CPU time for the run table
 shell python3 {root}/tools/run_cpu.py
