@@ -1384,6 +1384,13 @@ record before and after the changes of the design review's finding 19.
      - 41.01 dBc (sample 15)
      - -49.45 dBc (sigma 4.88 dB)
      - -41.18 dBc (sample 7)
+   * - two-stage limiter, filter outputs in bands of their own and limiter
+       inputs routed as pairs: commit 4e62436, extracted lo_core
+     - 52.40 dBc
+     - 4.51 dB
+     - 44.59 dBc (sample 17)
+     - -48.83 dBc (sigma 5.42 dB)
+     - -38.94 dBc (sample 18)
 
 Both runs were made on 2026-12-22, the first in a worktree of commit 39c7f8b
 and the second as ``make mismatch-record`` on commit d0e503a after ``make
@@ -1395,6 +1402,23 @@ quad's duty cycle" trace the suppression's tail to the limiters' LO phase error,
 whose largest part comes from the area, and so the capacitance, of each
 limiter npn13G2; a larger limiter would cut it at the cost of LO current and
 filter load, and it is not done here.
+
+The third row is ``make mismatch-record`` on 2026-12-23 on the tree of the
+commit named in it (the chain deck with its 70 ns settle and one-period
+window, the sparse solver). The suppression's sigma fell from 8.89 to 4.51 dB
+and its worst sample rose by 3.6 dB to 44.59 dBc, still 0.4 dB short of the
+project's aim of 45 dBc in every sample: one sample of the 30 is under 45 dBc
+(sample 17) and the next two are at 45.02 and 45.47 dBc. The feedthrough's
+worst sample is now -38.94 dBc (sample 18), 1.1 dB above the aim of -40 dBc
+that the second record met, and the only one of the 30 above it (next,
+-40.66 dBc). The records draw their seeds onto a netlist whose devices have
+changed in number and order, so a sample of one record is not the same part
+as the sample of that number in another, and this record does not split
+the feedthrough's change between the new draws and the new LO core. The
+design note on the carrier feedthrough traced it to the Gm devices and their
+resistors, and the next step's trim is built to cover it. Both aims stand on
+the pending list as mismatch_record_aims. A first try of this record with the KLU solver in
+the chain deck lost samples 7 and 24 to the operating point (section 5.1).
 
 10. Model benches
 =================
