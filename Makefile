@@ -152,11 +152,13 @@ two-tone: setup model layout
 # lo bench, then its deck rerun with each seed (make lo-seeds CORNER=slow)
 LO_SEEDS ?= build/records/lo_seeds
 LO_SEEDS_JOBS ?= 3
+LO_SEEDS_FIRST ?= 101
+LO_SEEDS_LAST ?= 200
 
 lo-seeds: setup model layout
 	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --samples 2 --at band=1 --at flo=2.4e9 \
 	  --at plo=-6 -j 2 --out $(LO_SEEDS)/base_$(CORNER)
-	$(PYTHON) tools/lo_seeds.py $(LO_SEEDS)/base_$(CORNER) $(LO_SEEDS)/$(CORNER) 101 140 -j $(LO_SEEDS_JOBS) \
+	$(PYTHON) tools/lo_seeds.py $(LO_SEEDS)/base_$(CORNER) $(LO_SEEDS)/$(CORNER) $(LO_SEEDS_FIRST) $(LO_SEEDS_LAST) -j $(LO_SEEDS_JOBS) \
 	  > $(LO_SEEDS)/$(CORNER).txt; status=$$?; cat $(LO_SEEDS)/$(CORNER).txt; exit $$status
 
 # ---- datasheet plots ------------------------------------------------------------

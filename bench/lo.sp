@@ -70,10 +70,7 @@ set num_threads=1
 * LO followers from stalling the step at the fast corner, 0.3 GHz and 0 dBm.
 * The high band keeps the default of 7, which moved the phase error by at
 * most 0.023 degree against 1 and takes a quarter less CPU time there.
-* The KLU solver gave every figure of the sparse solver within 0.003 degree
-* and 0.001 dB for a seventh less CPU time; its operating point failed in
-* other decks, which keep the sparse solver (benches document, section 5.1).
-option method=gear reltol=1e-4 trtol=$&truncation klu
+option method=gear reltol=1e-4 trtol=$&truncation
 save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xlo_core.ppf_ip) v(xdut.xlo_core.ppf_in) v(xdut.xlo_core.ppf_qp) v(xdut.xlo_core.ppf_qn)
 + v(xdut.xlo_core.xlim_i_base_p) v(xdut.xlo_core.xlim_i_base_n)

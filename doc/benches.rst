@@ -893,29 +893,30 @@ as chain_time_step.
 5.1 Linear solver
 -----------------
 
-The lo deck runs ngspice's KLU solver (``option klu``) in place of its default
-sparse solver. A solver changes no model and no tolerance, only the round-off
-of each linear solve, and so, through the step control, the time points a
-little. A 20 ns chain run at fast with each solver, side by side, took the
-same 5017 time points and its output differed by at most 3e-8 V against
-0.24 V of swing, for 26.3 s against 32.5 s of CPU time. The whole spec check
-was then run with KLU in every transistor deck (``signoff run
-signoff/haute_quad.toml --only spec`` on a draft over commit 8f25127,
-2026-12-23) against the spec check of ``make check`` on the same tree with
-the sparse solver an hour before. Every figure of the chain and the model
-benches came out the same to the printed digit but one feedthrough
-(0.001 dB, slow sample 2), and the lo figures moved by at most 0.0025 degree
-(lo_phase_low, typical, 1.5 GHz, 0 dBm) and 0.0001 dB. The chain's 18 runs
-took 2019 s against 2746 s and the lo bench's 66 runs 1688 s against 1957 s.
+ngspice's KLU solver (``option klu``) was tried in place of its default
+sparse solver to cut the CPU time, and no deck uses it. A solver changes no
+model and no tolerance, only the round-off of each linear solve, and so,
+through the step control, the time points a little. A 20 ns chain run at fast
+with each solver, side by side, took the same 5017 time points and its output
+differed by at most 3e-8 V against 0.24 V of swing, for 26.3 s against 32.5 s
+of CPU time. The whole spec check was then run with KLU in every transistor
+deck (``signoff run signoff/haute_quad.toml --only spec`` on a draft over
+commit 8f25127, 2026-12-23) against the spec check of ``make check`` on the
+same tree with the sparse solver an hour before. Every figure of the chain
+and the model benches came out the same to the printed digit but one
+feedthrough (0.001 dB, slow sample 2), and the lo figures moved by at most
+0.0025 degree (lo_phase_low, typical, 1.5 GHz, 0 dBm) and 0.0001 dB. The
+chain's 18 runs took 2019 s against 2746 s and the lo bench's 66 runs 1688 s
+against 1957 s.
 
 The operating point failed with KLU, though, where the sparse solver
 converges: in the p1db run at typical, in four of the six ramp runs at 100 ns
-and 10 us, and in two of the 30 chain samples of ``make mismatch-record``
+and 10 us, in two of the 30 chain samples of ``make mismatch-record``
 (samples 7 and 24: a singular matrix at a limiter stage-2 base during gmin
-stepping, then a failed transient operating point). Only the lo deck, whose
-66 runs and the seed runs of the LO phase note all converged, keeps KLU; the
-chain, p1db, ramp, drive, trim_por and lo_core decks and the model benches'
-decks keep the sparse solver.
+stepping, then a failed transient operating point), and in seven of the
+seeds 141 to 200 of the lo bench at typical (a singular matrix in the PTAT
+core's resistor), each of which converged with the sparse solver. The
+solver that converges is kept everywhere.
 
 6. Crossing corners
 ===================

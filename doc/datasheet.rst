@@ -13,8 +13,8 @@ drives the wanted sideband single-ended into 50 ohm. It runs from 3.0 to
 
 The LO is split into quadrature by a three-stage RC polyphase filter driven
 on its I inputs only. In that drive the filter's outputs are in quadrature
-for any absolute R and C and differ only in amplitude. A limiting amplifier
-on each of I and Q removes the amplitude difference and keeps the phase, so
+for any absolute R and C and differ only in amplitude. A two-stage limiting
+amplifier on each of I and Q removes the amplitude difference and keeps the phase, so
 the quadrature error is set by matching alone. Two Gilbert cells with
 resistive emitter degeneration share one pair of 100 ohm loads, and an
 active balun with no inductor drives the output. Every bipolar stage runs
@@ -551,16 +551,23 @@ every check prints.
   rule, at figures far inside their limits (bench document, section 5).
 - At the crossing corner slow_fast_passives the stability bench's operating
   point does not converge, so the loop margins are not measured there.
-- The locked limits give "no logic pins" as the reason for having no Liberty
-  view, which no longer holds since the trim register has four.
-- make check took 1592 s of wall time in the clean-clone CI of commit eb32e5c,
-  over the 25 minutes allowed on eight cores (bench document, section 8).
+- The p1db bench's 25 ns settle, tripled, moves the compression point by
+  0.0134 dB at slow, over the 0.01 dB rule, 1.5 dB inside its row (design
+  note "Compression point settle at the slow corner").
+- The nominal LO phase error at 2.4 GHz is 0.113 degree at typical and
+  0.173 degree at slow, against the aim of under 0.1 degree. Under mismatch
+  its sigma over 100 seeds is 0.286 and 0.296 degree and its worst 0.954
+  degree, against the 1.5 degree row (design note "LO phase error under
+  mismatch").
+- The 30-sample record's worst suppression (44.59 dBc) and worst
+  feedthrough (-38.94 dBc) miss the project's aims of 45 and -40 dBc in
+  every sample; the rows are met (bench document, section 9).
 
 The following are limits of the design and its records that no row holds.
 
-- The project's aim of 45 dBc sideband suppression under mismatch is not
-  reached (41.0 dBc worst of 30 samples). The specification's 45 dBc stretch
-  row is met at typical without mismatch.
+- The specification's 45 dBc stretch row is met at typical without
+  mismatch; under mismatch the project's aim of 45 dBc is the pending item
+  above.
 - The model's counter-intermodulation is 10.6 dB below the transistor chain's
   (section 5), and its carrier offsets differ from the chain's by a few
   microamperes (section 7.3).

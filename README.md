@@ -11,8 +11,8 @@ nulled after test.
 
 The LO is split into quadrature by a three-stage RC polyphase filter driven on
 its I inputs only. In that drive the filter outputs are in quadrature for any
-absolute R and C, and only their amplitudes differ. Limiting amplifiers on I and
-Q remove the amplitude difference and keep the phase, so the quadrature error is
+absolute R and C, and only their amplitudes differ. Two-stage limiting amplifiers
+on I and Q remove the amplitude difference and keep the phase, so the quadrature error is
 set by matching alone. Every bipolar circuit runs from an internal 2.75 V rail or
 sits under a thick-oxide cascode, which keeps each npn13G2 below 1.5 V collector
 to emitter over the whole supply range and during power-up.
@@ -36,7 +36,7 @@ Table 1 lists the blocks, one SPICE subcircuit each under circuit/ except the re
 | bias | PTAT core with start-up, iref mirror, cascoded hv PMOS current outputs, 1.04 V rail reference, 1.5 V baseband common mode, PTAT reference of the trim DAC |
 | rail | regulator for VR, hv PMOS pass device, soft start, enabled by vref and iref together |
 | lo_buffer | 100 ohm termination, emitter followers |
-| lo_core | polyphase filter with its band switches and decoder, and both limiters (ppf.sp, limiter.sp) |
+| lo_core | polyphase filter with its band switches and decoder, and both two-stage limiters (ppf.sp, limiter.sp) |
 | mixer | two Gilbert cells on shared 100 ohm loads |
 | balun | differential to single-ended, cascoded common-emitter output with 50 ohm back-termination |
 | trim_dac | four binary sink arrays of 0 to 31 PTAT units of 1.5 uA on the Gm collectors, thin-oxide switches from vddl |
@@ -194,7 +194,7 @@ the p1db bench's settle at the slow corner, the stability bench's operating
 point at the slow_fast_passives crossing, and the locked no_liberty reason
 that no longer holds.
 
-lo_core is drawn (layout/lo_core.py, 659.6 by 284.3 um, 187,498 um2) and
+lo_core is drawn (layout/lo_core.py, 716.6 by 284.3 um, 203,700 um2) and
 signed off alone by signoff/lo_core.toml: DRC with the kit's deck, LVS, its
 extraction and its row (LO phase error at 2.4 GHz in the high band). Its
 view, doc/lo_core_layout.png, is a generated file made by `make layout-png`

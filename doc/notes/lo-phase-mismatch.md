@@ -30,10 +30,14 @@ Table 2 gives the limiter variants, each with every device in mismatch over seed
 | the same (slow, 39 seeds) | eight Nx=1 a side | 0.34 deg | 0.86 deg | 0.141 V |
 | the same, filter outputs in bands of their own and limiter inputs routed as pairs (typical) | eight Nx=1 a side | 0.375 deg | 0.887 deg | not read |
 | the same (slow, 40 seeds) | eight Nx=1 a side | 0.413 deg | 0.954 deg | not read |
+| the same (typical, seeds 101 to 200) | eight Nx=1 a side | 0.319 deg | 0.887 deg | not read |
+| the same (slow, seeds 101 to 200) | eight Nx=1 a side | 0.357 deg | 0.954 deg | not read |
 
 The last two rows are the limiter with followers (section below) on the extracted core, with the filter wiring as of commit abddbb1, run on 2026-12-22 on a draft of the branch wip-limiter with tools/lo_seeds.py, as `make lo-seeds` runs it; the rows above them come from the first-cut schematic core. At typical the 40 seeds have a mean of -0.14 degree and a sigma of 0.25 degree, and the nominal error is 0.18 degree; at slow -0.23, 0.25 and 0.25 degree. Seed 105 at slow found no operating point (a timestep failure in the bias block's PTAT core).
 
-The last two rows are the same limiter after the filter's outputs were put in bands of their own, the band switches placed common-centroid and each limiter's two inputs routed from the filter as a pair (commit d4d5216 and those before it), run with `make lo-seeds CORNER=typical` and `CORNER=slow` on the tree of commit d4d5216 (fa207af, which followed, changes the chain bench only), on 2026-12-23. At typical the 40 seeds have a mean of -0.136 degree, a sigma of 0.354 degree and the nominal error (the lo bench without mismatch at the same point) is 0.113 degree; at slow -0.192, 0.371 and 0.173 degree. Every seed found its operating point. The issue's aim, a sigma of 0.3 degree or less and a nominal error under 0.1 degree at typical and slow, is not reached, and stands on the pending list as lo_phase_mismatch_aim. The redraw moved the devices' order in the extracted netlist, so a seed draws other values for a given device than before, and the rise from 0.25 to 0.35 degree of sigma is not yet split into a change of wiring and a change of draws.
+The last two rows are the same limiter after the filter's outputs were put in bands of their own, the band switches placed common-centroid and each limiter's two inputs routed from the filter as a pair (commit d4d5216 and those before it), run with `make lo-seeds CORNER=typical` and `CORNER=slow` on the tree of commit d4d5216 (fa207af, which followed, changes the chain bench only), on 2026-12-23. At typical the 40 seeds have a mean of -0.136 degree, a sigma of 0.354 degree and the nominal error (the lo bench without mismatch at the same point) is 0.113 degree; at slow -0.192, 0.371 and 0.173 degree. Every seed found its operating point. The redraw moved the devices' order in the extracted netlist, so a seed draws other values for a given device than before; the routing change alone moved it again, so no seed compares one wiring with another on the same draws.
+
+Since 40 seeds give a sigma only to about 11 %, seeds 141 to 200 were run as well on the same tree (the Makefile's range is now 101 to 200). Over seeds 141 to 200 the sigma was 0.234 degree at typical and 0.236 degree at slow, and over all 100 seeds it is 0.286 degree at typical (mean -0.143, rms 0.319, largest 0.887 degree) and 0.296 degree at slow (mean -0.202, rms 0.357, largest 0.954 degree), so the 40 seeds of 101 to 140 lay high. With the nominal errors, four sigma reaches 1.26 degree at typical and 1.36 degree at slow, inside the 1.5 degree row. The aim of a sigma of 0.3 degree or less is met at both corners over 100 seeds; the aim of a nominal error under 0.1 degree is not (0.113 and 0.173 degree), and stands on the pending list as lo_phase_mismatch_aim. At typical, seeds 141 to 200 ran with a deck that used the KLU solver, whose figures matched the sparse solver's to the printed digit on seeds 101 to 140; seven of them (150, 158, 162, 175, 177, 193, 199) found no operating point with it and were run with the sparse solver (benches document, section 5.1). The slow seeds 141 to 200 ran with the sparse solver.
 
 Stage 1 then went to one Nx=1 device a side at 1 mA, with stage 2 four a side. The tails are Nx=1 units at 0.5 mA with rppd degeneration. An attempt with hv NMOS tails gave the same spread, but the whole-chain operating point then failed to converge at the slow corner, so the HBT tails were kept. A single device a side doubles the stage 1 offset, which then set the quad's duty cycle, so stage 2 was AC-coupled afterwards (note on the limiter offset and the quad's duty cycle).
 
