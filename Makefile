@@ -58,7 +58,13 @@ test:
 # The kit's PCell library writes its preprocessed modules under the temporary
 # folder by fixed names, so layouts built at once (the faults' copies) each
 # get a folder of their own.
-layout: setup
+# It is rebuilt only when a script it runs has changed, so that make check
+# after make sim draws it once; the planted layout faults force it (make -B).
+REDUCED := build/extracted/lo_core.reduced.spice
+
+layout: $(REDUCED)
+
+$(REDUCED): $(wildcard layout/*.py) tools/reduce_extraction.py signoff/lo_core.toml | setup
 	mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/lo_core.py
 	TMPDIR=$(CURDIR)/build/tmp $(SIGNOFF) extract -D reduced= signoff/lo_core.toml lo_core

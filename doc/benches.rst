@@ -1421,6 +1421,67 @@ resistors, and the next step's trim is built to cover it. Both aims stand on
 the pending list as mismatch_record_aims. A first try of this record with the KLU solver in
 the chain deck lost samples 7 and 24 to the operating point (section 5.1).
 
+9.1 LO phase over seeds
+-----------------------
+
+``make lo-seeds CORNER=typical`` and ``CORNER=slow`` (tools/lo_seeds.py) run
+the lo bench at 2.4 GHz, -6 dBm in the high band, every device in mismatch,
+once for each literal seed from 101 to 200, and print each phase error with
+the mean, sigma, rms and largest (design note "LO phase error under
+mismatch", whose Table 2 holds the earlier limiters). Table 9a gives the
+extracted core with the two-stage limiter, the filter outputs in bands of
+their own and the limiter inputs routed as pairs.
+
+.. list-table:: Table 9a. LO phase error at 2.4 GHz over literal seeds, extracted core
+   :header-rows: 1
+   :widths: 22 12 12 12 12 14 16
+
+   * - Seeds, corner
+     - Mean
+     - Sigma
+     - Rms
+     - Largest
+     - Nominal
+     - Run
+   * - 101 to 140, typical
+     - -0.136 deg
+     - 0.354 deg
+     - 0.375 deg
+     - 0.887 deg
+     - 0.113 deg
+     - tree of d4d5216
+   * - 101 to 140, slow
+     - -0.192 deg
+     - 0.371 deg
+     - 0.413 deg
+     - 0.954 deg
+     - 0.173 deg
+     - tree of d4d5216
+   * - 101 to 200, typical
+     - -0.143 deg
+     - 0.286 deg
+     - 0.319 deg
+     - 0.887 deg
+     - 0.113 deg
+     - trees of d4d5216 and 4e62436
+   * - 101 to 200, slow
+     - -0.202 deg
+     - 0.296 deg
+     - 0.357 deg
+     - 0.954 deg
+     - 0.173 deg
+     - trees of d4d5216 and aca2265
+
+All runs were made on 2026-12-23. The nominal error is the lo bench without
+mismatch at the same point, from the base run of the target. Seeds 101 to
+140 were run again on the tree of commit 4e62436 and gave every figure to the
+printed digit. Seeds 141 to 200 at typical ran there too, with the KLU solver
+without a shunt in the lo deck, and seven of them found no operating point
+and were run with the sparse solver (section 5.1). Four sigma with the
+nominal error stays within the 1.5 degree row at both corners (1.26 and
+1.36 degree); the nominal error misses the aim of under 0.1 degree and
+stands on the pending list as lo_phase_mismatch_aim.
+
 10. Model benches
 =================
 

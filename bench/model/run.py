@@ -44,7 +44,9 @@ MODEL_SETTLE = 30e-9
 MODEL_PERIODS = 3
 R_OUT = 50.0
 
-WORKERS = 2
+# block runs at once; the mixer-load fault reruns this bench alone at three
+# corners, where four a bench fill the cores
+WORKERS = 4
 
 ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|^undefined parameter|is not a valid .* line")
