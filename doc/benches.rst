@@ -1346,12 +1346,116 @@ in the tree an hour before (lo 2724 s against 2263 s, p1db 1381 s against
 the runs in the order of the rows, so the p1db runs start once every chain
 and lo run has started (at 802 s), and the spec check ends at 1409 s on the
 p1db run of the project's row p1db_vce_cold_high_supply, which started at
-1076 s and took 333 s. signoff/pending lists the wall time as
-make_check_wall_time.
+1076 s and took 333 s. signoff/pending listed the wall time as
+make_check_wall_time until the clean-clone CI of commit 5c23d10 below.
 
 The check before the trim DAC, in the clean-clone CI of commit 0000ac7, took
 1264 s and 8227 s (chain 3164 s, lo 1826 s, p1db 1105 s, ramp 998 s with the
 2 ns step, and 846 s for the two layout faults on lo_phase_high).
+
+The check was made cheaper for the review's finding 34 (design review,
+section 6): the chain settles 70 ns and reads one baseband period, the model
+bench is split from model_agree so that the mixer-load fault reruns only the
+short block runs, the stability bench starts its opened loops from the
+closed loop's operating point, the lo bench's settle is capped at 40 ns, and
+make check does not draw lo_core again after make sim. Table 8a sums the
+table that ``make check`` printed in the clean-clone CI of commit 5c23d10
+(``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone, 2026-12-23 07:11 UTC,
+eight cores, no other jobs), with every row on the extracted lo_core.
+
+.. list-table:: Table 8a. CPU time of make check, clean-clone CI of commit 5c23d10
+   :header-rows: 1
+   :widths: 16 12 18 18 18
+
+   * - Bench
+     - Runs
+     - CPU time
+     - Least run
+     - Largest run
+   * - chain
+     - 18
+     - 2514 s (41.9 min)
+     - 128 s
+     - 157 s
+   * - lo
+     - 66
+     - 1616 s (26.9 min)
+     - 12 s
+     - 48 s
+   * - p1db
+     - 4
+     - 1114 s (18.6 min)
+     - 248 s
+     - 306 s (5.1 min)
+   * - ramp
+     - 8
+     - 473 s (7.9 min)
+     - 53 s
+     - 66 s
+   * - model
+     - 3
+     - 342 s (5.7 min)
+     - 105 s
+     - 120 s
+   * - model_agree
+     - 3
+     - 268 s
+     - 84 s
+     - 97 s
+   * - flow
+     - 1
+     - 71 s
+     - 71 s
+     - 71 s
+   * - stability
+     - 3
+     - 44 s
+     - 14 s
+     - 16 s
+   * - trim_dac, trim_por, noise, logic
+     - 8
+     - 69 s
+     - 0.3 s
+     - 12 s
+   * - lo_core (signoff/lo_core.toml)
+     - 3
+     - 23 s
+     - 7.1 s
+     - 8.9 s
+   * - fault mixer_output_load (model)
+     - 3
+     - 324 s (5.4 min)
+     - 100 s
+     - 114 s
+   * - faults ppf_stage2_rotation and q_output_wires (lo_core)
+     - 6
+     - 41 s
+     - 5.6 s
+     - 8.4 s
+   * - fault trim_reg_frame_check (logic)
+     - 1
+     - 0.5 s
+     - 0.5 s
+     - 0.5 s
+   * - total
+     - 127
+     - 6899 s (115.0 min)
+     -
+     -
+
+make sim took 153 s of wall time and 155 s of CPU time, and make check 1021 s
+and 7036 s (117.3 CPU-minutes, the tests, signoff's own work and the other
+tools included): 1175 s and 119.9 CPU-minutes for .ci/run as a whole, within
+the 20 minutes and 140 CPU-minutes of the issue that set them, and within the
+25 minutes and 180 CPU-minutes that CI allows. The spec check of haute_quad
+took 960 s and its faults check 59 s; its last run is the p1db run of the
+project's row p1db_vce_cold_high_supply, which signoff starts after the
+locked rows. The same check in the tree an hour before (commit 4f453ee, with
+the model bench's block runs two at a time and lo_core drawn again by make
+check) took 1062 s and 7391 s. The clean-clone CI of commit fa207af, before
+the model fix and the one-period chain window, took 1366 s and 9754 s for
+make check; the part of its output kept here does not hold its table of
+runs.
 
 9. Mismatch record
 ==================

@@ -219,8 +219,8 @@ covered by the runs named beside it.
 5. Electrical characteristics
 =============================
 
-Table 5 is the specification table of the sign-off run of ``make check`` on
-2026-12-22 at 18:12 UTC, on the working tree over commit f84e2bc, made into
+Table 5 is the specification table of the sign-off run of ``make check`` in
+the clean-clone CI of commit 5c23d10 on 2026-12-23 at 07:11 UTC, made into
 this table by tools/results_table.py. Every row is run at the typical, slow
 and fast corners of Table 11 unless its corner column says otherwise, and
 rows with mismatch report the worst of five fixed-seed samples at each

@@ -20,6 +20,7 @@ from pathlib import Path
 # lo_core as its reduced extraction and the other blocks as schematics.
 SOURCES = {
     "model": "model",
+    "model_agree": "model against schematic, lo_core extracted",
     "logic": "RTL in Icarus",
     "flow": "routed register",
     "trim_dac": "schematic",

@@ -48,8 +48,8 @@ Table 1 lists the blocks, one SPICE subcircuit each under circuit/ except the re
 
 Table 2 is made by tools/results_table.py from spec/table.md of the sign-off
 run `signoff run signoff/haute_quad.toml` (signoff 1.6c) that `make check`
-made on 2026-12-22 at 18:12 UTC, on the working tree over commit f84e2bc. Its
-circuits and decks were committed as they ran. The transistor rows
+made in the clean-clone CI of commit 5c23d10 (`HOME=$(mktemp -d) bash
+.ci/run` on a fresh clone) on 2026-12-23 at 07:11 UTC. The transistor rows
 simulate lo_core (filter and limiters) as drawn by layout/lo_core.py,
 extracted and reduced by tools/reduce_extraction.py, and the other blocks as
 transistor-level SPICE with estimated wire loads ("schematic, lo_core
@@ -61,35 +61,35 @@ the project's own.
 
 | Row | Limit | Worst | Unit | Corner of the worst | Source | Status |
 |---|---|---|---|---|---|---|
-| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.057 | dBm | typical | schematic, lo_core extracted | met |
-| wanted sideband at every corner, same conditions | at least -13 | -4.254 | dBm | slow | schematic, lo_core extracted | met |
-| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 41.706 | dBc | slow sample 1 | schematic, lo_core extracted | met |
-| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -40.6 | dBc | fast sample 5 | schematic, lo_core extracted | met |
-| sideband suppression at the typical corner | at least 45 | 57.185 | dBc | typical | schematic, lo_core extracted | met (stretch) |
-| LO quadrature phase error, low band | at most 1.5 | 0.769 | deg | slow band=0 flo=1500000000.0 plo=0 | schematic, lo_core extracted | met |
-| LO quadrature phase error, high band | at most 1.5 | 0.885 | deg | slow band=1 flo=5000000000.0 plo=0 | schematic, lo_core extracted | met |
-| LO amplitude imbalance, low band | at most 0.3 | 0.0118 | dB | fast band=0 flo=300000000.0 plo=-6 | schematic, lo_core extracted | met |
-| LO amplitude imbalance, high band | at most 0.3 | 0.0262 | dB | fast band=1 flo=5000000000.0 plo=-6 | schematic, lo_core extracted | met |
-| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.5101 | deg | slow band=0 flo=900000000.0 plo=-6 sample 1 | schematic, lo_core extracted | met |
-| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.8583 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 1 | schematic, lo_core extracted | met |
-| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.519 | dBm | slow | schematic, lo_core extracted | met |
-| wanted-sideband level across the low band, model | at most 3 | 0.101 | dB | slow | model | met |
-| wanted-sideband level across the high band, model | at most 3 | 1.179 | dB | slow | model | met |
-| supply current, LO and baseband running | at most 60 | 52.677 | mA | typical | schematic, lo_core extracted | met |
-| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -151.35 | dBm/Hz | typical | schematic, lo_core extracted | met (stretch) |
-| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3673 | V | typical tramp=1e-07 | schematic, lo_core extracted | met |
+| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.122 | dBm | typical | schematic, lo_core extracted | met |
+| wanted sideband at every corner, same conditions | at least -13 | -4.3 | dBm | slow | schematic, lo_core extracted | met |
+| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 45.019 | dBc | typical sample 2 | schematic, lo_core extracted | met |
+| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -43.8 | dBc | fast sample 5 | schematic, lo_core extracted | met |
+| sideband suppression at the typical corner | at least 45 | 59.25 | dBc | typical | schematic, lo_core extracted | met (stretch) |
+| LO quadrature phase error, low band | at most 1.5 | 0.8543 | deg | slow band=0 flo=1500000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO quadrature phase error, high band | at most 1.5 | 0.6468 | deg | slow band=1 flo=3000000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, low band | at most 0.3 | 0.1388 | dB | fast band=0 flo=300000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, high band | at most 0.3 | 0.1657 | dB | fast band=1 flo=5000000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.4559 | deg | slow band=0 flo=900000000.0 plo=-6 sample 2 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.7786 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 2 | schematic, lo_core extracted | met |
+| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.294 | dBm | slow | schematic, lo_core extracted | met |
+| wanted-sideband level across the low band, model | at most 3 | 0.137 | dB | fast | model | met |
+| wanted-sideband level across the high band, model | at most 3 | 1.52 | dB | fast | model | met |
+| supply current, LO and baseband running | at most 60 | 53.137 | mA | typical | schematic, lo_core extracted | met |
+| output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -151.97 | dBm/Hz | typical | schematic, lo_core extracted | met (stretch) |
+| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3261 | V | slow tramp=1e-07 | schematic, lo_core extracted | met |
 | PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0458 |  | fast tramp=1e-07 | schematic, lo_core extracted | met |
-| least phase margin of the feedback loops | at least 45 | 75.753 | deg | fast | schematic, lo_core extracted | met |
+| least phase margin of the feedback loops | at least 45 | 75.752 | deg | fast | schematic, lo_core extracted | met |
 | least gain margin of the feedback loops | at least 10 | 26.319 | dB | fast | schematic, lo_core extracted | met |
-| model against transistors, sideband suppression at 2.4 GHz | at most 3 | 1.271 | dB | fast | model | met |
+| model against transistors, sideband suppression at 2.4 GHz | at most 3 | 2.176 | dB | fast | model against schematic, lo_core extracted | met |
 | trim register outputs that differ from its reference model, self-checking bench in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
 | trim register outputs still unknown after reset, in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
 | routing and design-rule violations of the trim register after the kit's stock OpenROAD flow | at most 0 | 0 |  | the flow's slow and fast Liberty | routed register | met |
 | worst setup or hold slack of the routed trim register at the slow corner, 5 % derate | at least 0 | 0.3745 | ns | the flow's slow and fast Liberty | routed register | met |
 | worst setup or hold slack of the routed trim register at the fast corner, 5 % derate | at least 0 | 0.0975 | ns | the flow's slow and fast Liberty | routed register | met |
-| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.357 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | schematic, lo_core extracted | met |
-| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4332 | V | typical | schematic, lo_core extracted | met |
-| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.3774 | V | slow temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4441 | V | slow temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4427 | V | slow | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.3263 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | schematic, lo_core extracted | met |
 | least span of the four feedthrough trim arrays, code 0 to 31 | at least 40 | 33.213 | uA | slow | schematic | missed |
 | smallest trim current step between adjacent codes, four arrays | at least 1.05 | 1.0671 | uA | slow | schematic | met |
 | largest trim current step between adjacent codes, four arrays | at most 1.95 | 2.1058 | uA | fast | schematic | missed |
@@ -191,8 +191,9 @@ current by design (doc/datasheet.rst, section 7.2). signoff therefore ends
 SIGNOFF OPEN for haute_quad, with both rows on the pending list, and SIGNOFF
 PASS for lo_core. The pending list also holds the chain bench's 4 ps step,
 the p1db bench's settle at the slow corner, the stability bench's operating
-point at the slow_fast_passives crossing, and the locked no_liberty reason
-that no longer holds.
+point at the slow_fast_passives crossing, the nominal LO phase error against
+the aim of under 0.1 degree, and the 30-sample record's worst suppression and
+feedthrough against the project's aims of 45 and -40 dBc.
 
 lo_core is drawn (layout/lo_core.py, 716.6 by 284.3 um, 203,700 um2) and
 signed off alone by signoff/lo_core.toml: DRC with the kit's deck, LVS, its
@@ -205,9 +206,9 @@ signoff/lo_core.toml), a 1 pF load on a mixer output (flatness_high, through
 the model), and a trim register that copies a frame of any length
 (logic_bench).
 
-That make check took 1481 s of wall time and 9295 s of user CPU time on eight
-cores, 154 CPU-minutes in its table of runs. The clean-clone CI of commit
-eb32e5c, on the same machine while it ran slower, took 1592 s and 10251 s, so
-make check's wall time stands on the pending list against its 25 minutes
+In that CI, make sim took 153 s of wall time and 155 s of CPU time and make
+check 1021 s and 7036 s (117.3 CPU-minutes, 115.0 in its table of runs) on
+eight cores: .ci/run as a whole took 19.6 minutes and 119.9 CPU-minutes,
+within the 20 minutes and 140 CPU-minutes that the project aims at
 (doc/benches.rst, section 8).
 doc/datasheet.rst is the datasheet, with its curves made by `make plots`.
