@@ -1764,6 +1764,11 @@ the commit that carries this paragraph.
      - 71.734
      - 1.955
 
+These runs read the chain over two baseband periods. With the one-period
+window of section 4, the clean-clone CI of commit 5c23d10 gave 0.201, 0.616
+and 2.176 dB at typical, slow and fast, and flatness of 0.127 to 0.137 dB
+(low band) and 1.344 to 1.520 dB (high band).
+
 With the mixer output loaded by 1 pF (the planted fault) the model bench
 gave flat_high_db of 4.349, 4.219 and 4.395 dB at typical, slow and fast,
 against 1.096, 1.177 and 1.054 dB without it, so flatness_high catches the
