@@ -915,8 +915,12 @@ and 10 us, in two of the 30 chain samples of ``make mismatch-record``
 (samples 7 and 24: a singular matrix at a limiter stage-2 base during gmin
 stepping, then a failed transient operating point), and in seven of the
 seeds 141 to 200 of the lo bench at typical (a singular matrix in the PTAT
-core's resistor), each of which converged with the sparse solver. The
-solver that converges is kept everywhere.
+core's resistor), each of which converged with the sparse solver. With a
+shunt of 1e12 ohm on every node added to KLU (``option klu rshunt=1e12`` in
+the chain, lo and p1db decks and the model benches' decks), those failing
+runs converged, but ``make check`` on the draft over commit 4f453ee lost the
+chain's nominal run and sample 4 at slow and lo samples 2 at slow in both
+bands to the same failure. The sparse solver is kept everywhere.
 
 6. Crossing corners
 ===================
