@@ -154,7 +154,7 @@ two-tone: setup model layout
 	$(PYTHON) records/gather.py $(TWO_TONE_RECORD)/runs/spec/two_tone --table spectrum.csv --out $(TWO_TONE_RECORD)
 
 # LO phase error at 2.4 GHz, high band and -6 dBm over the literal mismatch
-# seeds 101 to 140 of the mismatch note, at one corner: one sample run of the
+# seeds 101 to 200 of the mismatch note, at one corner: one sample run of the
 # lo bench, then its deck rerun with each seed (make lo-seeds CORNER=slow)
 LO_SEEDS ?= build/records/lo_seeds
 LO_SEEDS_JOBS ?= 3

@@ -17,7 +17,7 @@ haute-quad chain: single-sideband test at 2.4 GHz LO and 60 MHz baseband
 * some 60 ns after the LO starts, and the sidebands with them. The window is
 * one baseband period: every tone it reads is a multiple of fbb, and one
 * period from 70 ns read within 0.014 dB of 180 ns runs wherever two did
-* (benches document, section 3). The run goes 0.1 ns past the window,
+* (benches document, section 4). The run goes 0.1 ns past the window,
 * because tran gets the stop time rounded to six digits.
 .param settle=70n periods=1 maxstep=4p
 .csparam tstop={settle+periods/fbb+0.1n}

@@ -249,8 +249,7 @@ def search(run, header, netlist):
     frequency = decks.parameter(chain, "flo")
     release = decks.parameter(chain, "settle") + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb")
     plan = decks.plan(frequency, 1, True, after=release)
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + model_bench.quad_saves(quads)
-    saves += [path for paths in devices.values() for path in paths]
+    saves = model_bench.point_saves(quads, devices)
     point_deck = decks.chain_point_deck(with_codes(chain, 0, 0), plan, model_bench.STEP_V,
                                         model_bench.LARGE_V, saves, dut)
 
@@ -261,7 +260,7 @@ def search(run, header, netlist):
              "dac": (run / "dac", dac_deck(header, netlist), ["trim_dac.txt"])}
     seconds = run_all(first)
 
-    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut, quads)
+    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, quads)
     values, gm_dc = chain_point_parameters(point, frequency)
     model_bench.write_parameters(run / "model.params", values, os.environ.get("SIGNOFF_CORNER", ""))
     sinks = read_sinks(run / "dac" / "trim_dac.txt")

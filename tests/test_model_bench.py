@@ -144,6 +144,14 @@ class QuadDevices(unittest.TestCase):
         for paths in decks.quad_devices(MIXER, TOP, "xdut").values():
             self.assertFalse(any(".xqg" in path for path in paths))
 
+    def test_point_saves_add_gm_currents_when_given(self):
+        quads, gm = decks.quad_devices(MIXER, TOP, "xdut"), decks.gm_devices(MIXER, TOP, "xdut")
+        plain, with_gm = model_bench.point_saves(quads), model_bench.point_saves(quads, gm)
+        self.assertEqual(plain[0], "v(rfload)")
+        self.assertEqual(len(plain), 5 + 16)
+        self.assertEqual(with_gm[:len(plain)], plain)
+        self.assertEqual(with_gm[len(plain):], [path for paths in gm.values() for path in paths])
+
     def test_missing_quad_device_fails(self):
         with self.assertRaises(decks.DeckError):
             decks.quad_devices(MIXER.replace("xqsd2 out_n lon coll_n", "xqsd2 out_n vcm coll_n"), TOP, "xdut")

@@ -66,14 +66,13 @@ def compare(run, header, netlist):
     devices = decks.gm_devices(netlist_text, top.read_text(), dut)
     quads = decks.quad_devices(netlist_text, top.read_text(), dut)
 
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + model_bench.quad_saves(quads)
-    saves += [path for paths in devices.values() for path in paths]
+    saves = model_bench.point_saves(quads, devices)
     release = decks.parameter(chain, "settle") + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb")
     plan = decks.plan(reference[1], 1, True, after=release)
     deck = decks.chain_point_deck(chain, plan, model_bench.STEP_V, model_bench.LARGE_V, saves, dut)
     seconds = {"chain": model_bench.simulate(run / "chain", deck, ["chain.raw"])}
 
-    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, dut, quads)
+    point = model_bench.measure_point(run / "chain" / "chain.raw", plan, devices, quads)
     values, notes = reference_parameters(point, reference)
     figures = model_bench.chain_figures(run / "chain")
 

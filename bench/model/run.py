@@ -80,7 +80,7 @@ def simulate(folder, deck, raws):
 
 # ---- band-point measurement ---------------------------------------------------
 
-def measure_point(raw, plan, devices, dut, quads):
+def measure_point(raw, plan, devices, quads):
     """Phasors, pin levels and, where saved, Gm currents of each window of one band-point run.
 
     The LO quadrature is taken where it converts: from the quads' switching
@@ -119,8 +119,10 @@ def switching_function(plot, quads, cell):
     return total
 
 
-def quad_saves(quads):
-    return [path for paths in quads.values() for path in paths]
+def point_saves(quads, devices=None):
+    """Vectors that a band-point run saves: output, baseband pins, quad and, if given, Gm currents."""
+    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"]
+    return saves + [path for group in (quads, devices or {}) for paths in group.values() for path in paths]
 
 
 def thevenin(frequency):
@@ -258,8 +260,7 @@ def block_runs(run, chain, netlist_text, top, on_chain):
     dut = decks.instance_of(chain, "haute_quad")
     devices = decks.gm_devices(netlist_text, top.read_text(), dut)
     quads = decks.quad_devices(netlist_text, top.read_text(), dut)
-    saves = ["v(rfload)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + quad_saves(quads)
-    currents = [path for paths in devices.values() for path in paths]
+    saves, reference_saves = point_saves(quads), point_saves(quads, devices)
     reference = reference_point(chain)
 
     plans, jobs = {}, {}
@@ -272,11 +273,11 @@ def block_runs(run, chain, netlist_text, top, on_chain):
             release = (decks.parameter(chain, "settle")
                        + decks.parameter(chain, "periods") / decks.parameter(chain, "fbb"))
             plan = decks.plan(frequency, band, True, after=release)
-            deck = decks.chain_point_deck(chain, plan, STEP_V, LARGE_V, saves + currents, dut)
+            deck = decks.chain_point_deck(chain, plan, STEP_V, LARGE_V, reference_saves, dut)
             name = "chain"
         else:
             plan = decks.plan(frequency, band, True)
-            deck = decks.band_point_deck(chain, band, frequency, plan, STEP_V, LARGE_V, saves + currents, ROOT)
+            deck = decks.band_point_deck(chain, band, frequency, plan, STEP_V, LARGE_V, reference_saves, ROOT)
         plans[band, frequency] = plan
         jobs[band, frequency] = (run / name, deck, ["chain.raw" if name == "chain" else "point.raw"])
 
@@ -285,7 +286,7 @@ def block_runs(run, chain, netlist_text, top, on_chain):
         seconds = {key: future.result() for key, future in futures.items()}
 
     points = {key: measure_point(jobs[key][0] / jobs[key][2][0], plans[key],
-                                 devices if key == reference else None, dut, quads)
+                                 devices if key == reference else None, quads)
               for key in BAND_POINTS}
     values, notes = parameters(points, reference)
     figures = chain_figures(run / "chain") if on_chain else None
