@@ -87,6 +87,15 @@ architecture's simulation budget.
        0 dBm and baseband held at its peak, for 8 ns at a 4 ps step.
      - 137 s (fast, 100 ns ramp)
      - 1 min
+   * - supply
+     - step_vce_max_v, dip_vce_max_v, step_vr_peak_v, dip_vr_peak_v
+     - From the powered operating point, no LO signal, baseband at its
+       common mode. VCC stepped from 3.0 to 3.6 V in 0.1 us at 1 us, to
+       16.1 us. VCC dipped from ``vdd`` to 2.0 V in 0.2 us at 1 us, held
+       2 us and returned in 0.2 us or at 0.36 V/us, each 25 us beyond the
+       return. 10 ns largest step.
+     - 46 s (typical, three analyses)
+     - 1 min
    * - stability
      - pm_deg, gm_db
      - Four loops opened by Tian's method, AC from 10 Hz to 10 GHz: the rail
@@ -124,7 +133,9 @@ architecture's simulation budget.
 
 In CI the configuration runs each bench but drive at the three corners, the
 chain and lo benches also with five mismatch samples at each corner, and the
-ramp and p1db benches once more at -40 C and 3.6 V on the slow process. The
+ramp and p1db benches once more at -40 C and 3.6 V on the slow process, and
+the supply bench's dips once more at 105 C and 3.0 V on the fast process and at
+-40 C and 3.6 V on the slow process. The
 drive bench and the crossing corners of section 6 are in
 crossings/haute_quad.toml, which CI does not run.
 
@@ -191,6 +202,67 @@ Each analysis prints the largest Vce of any npn13G2 over its whole record. Each
 ramp also prints ptat_ratio, the PTAT core's delta-Vbe at its end, 35 us, over
 (k T / q) ln 8.
 
+3.4a Supply step and dip
+------------------------
+
+The supply bench scans every npn13G2 of the expanded netlist as the ramp bench
+does, over three transient analyses from the operating point of the powered
+circuit, each changed from the last by ``alter`` on the VCC source:
+
+1. VCC at 3.0 V, raised to 3.6 V in 0.1 us, whatever the corner's supply,
+2. VCC at ``vdd``, down to 2.0 V in 0.2 us, held 2 us and back in 0.2 us,
+3. the same dip, back at 0.36 V/us (the 3.6 V in 10 us of the ramp bench).
+
+The band pin is tied to VCC through 1 kohm, the LO inputs see 100 ohm
+through 1 nF a side with no signal, and the trim register holds its reset
+code. step_vce_max_v is the largest Vce of the first analysis and
+dip_vce_max_v the larger of the other two. The VR peaks are printed beside
+them. With ``step_run=0`` the step is left out, as it is in the two
+crossing rows, whose supply does not change it.
+
+Table 1a gives the figures on commit de2849a (``signoff sim
+signoff/haute_quad.toml supply``, five runs, 2026-12-23), before it on the
+rail of f278631 and after it. Deeper and shallower dips were run once more
+on de2849a with ``--at vdip=2.6,2.8,2.9 --at step_run=0`` at the three
+corners and at tt, ss and ff, each at 105 C and 3.0 V and at -40 C and 3.6 V:
+the largest Vce of those 27 runs was 1.431 V (ff, 105 C, 3.6 V, dip to 2.9 V
+and back in 0.2 us, VR peak 3.02 V).
+
+.. list-table:: Table 1a. Supply bench, largest Vce in V (VR peak in V)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - step, f278631
+     - dip, f278631
+     - step, de2849a
+     - dip, de2849a
+   * - typical
+     - 1.567 (3.28)
+     - 1.658 (3.15)
+     - 1.254 (2.89)
+     - 1.298 (2.74)
+   * - slow
+     - 1.523 (3.29)
+     - 1.560 (2.89)
+     - 1.237 (2.87)
+     - 1.347 (2.76)
+   * - fast
+     - 1.625 (3.27)
+     - 1.741 (3.39)
+     - 1.347 (2.93)
+     - 1.244 (2.73)
+   * - ff, 105 C, 3.0 V
+     - not run
+     - 1.393 (2.86)
+     - not run
+     - 1.252 (2.73)
+   * - ss, -40 C, 3.6 V
+     - not run
+     - 1.921 (3.43)
+     - not run
+     - 1.337 (2.75)
+
 3.5 Stability
 -------------
 
@@ -233,8 +305,7 @@ is still above 0 dB at 10 GHz, fails the post script, so its run gives no
 figure and the rows fail.
 
 Table 2 gives the margins of each loop from ``signoff sim
-signoff/haute_quad.toml stability --corner typical,slow,fast`` on 2026-12-22,
-commit aea689c.
+signoff/haute_quad.toml stability`` on 2026-12-23, commit de2849a.
 
 .. list-table:: Table 2. Loop margins, phase margin at the unity-gain frequency and gain margin
    :header-rows: 1
@@ -245,26 +316,27 @@ commit aea689c.
      - slow
      - fast
    * - rail, full load
-     - 88.8 degree at 286 kHz, 46.0 dB
-     - 89.9 degree at 131 kHz, 52.5 dB
-     - 88.4 degree at 311 kHz, 47.5 dB
+     - 94.2 degree at 489 kHz, 25.1 dB
+     - 91.4 degree at 354 kHz, 36.6 dB
+     - 94.1 degree at 504 kHz, 23.8 dB
    * - rail, no load
-     - 77.9 degree at 336 kHz, 32.8 dB
-     - 79.0 degree at 329 kHz, 35.3 dB
-     - 78.5 degree at 312 kHz, 31.7 dB
+     - 93.0 degree at 525 kHz, 14.2 dB
+     - 93.9 degree at 512 kHz, 13.7 dB
+     - 91.6 degree at 479 kHz, 16.6 dB
    * - vcm regulator
-     - 128.3 degree at 44.9 MHz, 27.9 dB
-     - 148.2 degree at 21.1 MHz, 29.1 dB
-     - 116.6 degree at 71.0 MHz, 26.3 dB
+     - 129.0 degree at 44.1 MHz, 27.9 dB
+     - 150.0 degree at 19.7 MHz, 29.2 dB
+     - 117.0 degree at 70.4 MHz, 26.3 dB
    * - PTAT core
-     - 76.2 degree at 2.89 MHz, 36.9 dB
-     - 76.5 degree at 2.61 MHz, 37.2 dB
-     - 75.9 degree at 3.15 MHz, 36.5 dB
+     - 76.1 degree at 2.84 MHz, 37.1 dB
+     - 76.5 degree at 2.57 MHz, 37.4 dB
+     - 75.8 degree at 3.08 MHz, 36.8 dB
 
-The least phase margin is the PTAT core's and the least gain margin the vcm
-regulator's at every corner. The vcm regulator has only 2.5 dB of loop gain at
-typical, because the four 5 kohm bias resistors of the baseband inputs load its
-output toward the 1.5 V sources.
+The least phase margin is the PTAT core's at every corner, and the least gain
+margin that of the rail with no load, near 7 MHz, where the pole of the
+cascode that takes the compensation current sits. The vcm regulator has only
+2.5 dB of loop gain at typical, because the four 5 kohm bias resistors of the
+baseband inputs load its output toward the 1.5 V sources.
 
 3.6 Noise
 ---------

@@ -19,7 +19,10 @@ the quadrature error is set by matching alone. Two Gilbert cells with
 resistive emitter degeneration share one pair of 100 ohm loads, and an
 active balun with no inductor drives the output. Every bipolar stage runs
 from an internal 2.75 V rail, which keeps each npn13G2 below 1.5 V collector
-to emitter over the supply range and while the supply ramps up.
+to emitter over the supply range, while the supply ramps up, on a step from
+3.0 to 3.6 V in 0.1 us and on the return from a dip to 2.0 V. The rail is
+disabled below about 2.75 V and whenever it drops out, and it then comes back
+through its soft start.
 
 A serial register in a 1.2 V logic domain sets four binary current sinks on
 the Gm collectors, so that the carrier feedthrough of one part can be nulled
@@ -56,8 +59,10 @@ Table 1 lists the blocks.
        outputs, rail reference, 1.5 V baseband common mode, PTAT unit
        current of the trim DAC
    * - rail
-     - 2.75 V regulator (VR) with a thick-oxide PMOS pass device and soft
-       start, enabled by the reference and iref together
+     - 2.75 V regulator (VR) with a thick-oxide PMOS pass device, a
+       cascode-compensated error amplifier and soft start, enabled by the
+       reference and iref together, with an undervoltage lockout and a
+       dropout detector that disable it
    * - lo_buffer
      - 100 ohm termination and emitter followers
    * - lo_core
@@ -154,9 +159,13 @@ are also the ratings.
      - Rating
      - Run
    * - VCC
-     - 3.6 V, ramped from 0 V in 0.1 to 10 us, iref before or after VCC
+     - 3.6 V, ramped from 0 V in 0.1 to 10 us, iref before or after VCC,
+       stepped from 3.0 to 3.6 V in 0.1 us, and back from a 2 us dip to
+       2.0 V in 0.2 us or at 0.36 V/us
      - rows vce_limit and vce_limit_cold_high_supply (ramp bench, fast
-       corner and slow process at -40 C and 3.6 V)
+       corner and slow process at -40 C and 3.6 V), supply_step_vce and
+       the three supply_dip rows (supply bench, every corner, fast process
+       at 105 C and 3.0 V, slow process at -40 C and 3.6 V)
    * - vddl
      - 1.32 V
      - every bench at the fast corner
@@ -215,6 +224,42 @@ covered by the runs named beside it.
    * - trim_sclk
      - at most 10 MHz
      - rows flow_slack_slow and flow_slack_fast
+
+4.3 Supply monitor
+------------------
+
+The rail is disabled, with VR pulled down by the load and its soft start
+reset, while VCC is below the lockout of Table 4a, and also whenever the
+rail drops out and its error amplifier pulls the pass gate near ground. It
+then restarts at the soft start's pace. At typical, VR is within 1 % of its
+value 14.3 us after VCC's return from a dip to 2.0 V in 0.2 us (the supply
+bench's second analysis, commit de2849a). In a sustained brownout just
+above the lockout the rail restarts repeatedly. The lockout has no
+hysteresis. Table 4a gives the threshold, the VCC at which the lockout's
+output falls 0.6 V below VCC, from a DC sweep of VCC from 3.3 to 2.5 V on
+the bias and rail cells with a 52 ohm load on VR, run on 2026-12-23 at
+commit de2849a.
+
+.. list-table:: Table 4a. Undervoltage lockout threshold
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Models
+     - -40 C
+     - 27 C
+     - 105 C
+   * - tt, typical passives
+     - 2.74 V
+     - 2.74 V
+     - 2.75 V
+   * - ss, wcs passives and HBT
+     - 2.77 V
+     - 2.78 V
+     - 2.80 V
+   * - ff, bcs passives and HBT
+     - 2.70 V
+     - 2.70 V
+     - 2.70 V
 
 5. Electrical characteristics
 =============================

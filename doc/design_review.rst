@@ -422,3 +422,25 @@ follower (37); the findings on the trim path and the model (27 to 33, 38 to
        degree is not, and stands on the pending list.
      - lo_phase_matching_high, and ``make lo-seeds`` at typical and slow
        (note on the LO phase under mismatch, Table 2)
+
+7. Findings in later work
+=========================
+
+Table 6 lists a fault found after the reviews, by a bench run on the whole
+macro.
+
+.. list-table:: Table 6. Findings in later work
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - VCC stepped from 3.0 to 3.6 V, or back from a dip to 2.0 V, carried
+       VR to 3.4 V and an npn13G2 to 1.92 V.
+     - serious
+     - Cascode compensation, undervoltage lockout, dropout detector.
+     - supply_step_vce and the three supply_dip rows

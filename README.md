@@ -15,7 +15,11 @@ absolute R and C, and only their amplitudes differ. Two-stage limiting amplifier
 on I and Q remove the amplitude difference and keep the phase, so the quadrature error is
 set by matching alone. Every bipolar circuit runs from an internal 2.75 V rail or
 sits under a thick-oxide cascode, which keeps each npn13G2 below 1.5 V collector
-to emitter over the whole supply range and during power-up.
+to emitter over the whole supply range, during power-up, on a supply step from
+3.0 to 3.6 V in 0.1 us and on the return from a 2 us dip to 2.0 V (rows
+supply_step_vce and supply_dip_vce in Table 2). The rail is disabled below
+about 2.75 V and whenever it drops out, and it then comes back through its
+soft start.
 
 ## 1. Block diagram
 
@@ -34,7 +38,7 @@ Table 1 lists the blocks, one SPICE subcircuit each under circuit/ except the re
 | Cell | Contents |
 |---|---|
 | bias | PTAT core with start-up, iref mirror, cascoded hv PMOS current outputs, 1.04 V rail reference, 1.5 V baseband common mode, PTAT reference of the trim DAC |
-| rail | regulator for VR, hv PMOS pass device, soft start, enabled by vref and iref together |
+| rail | regulator for VR, hv PMOS pass device, cascode-compensated error amplifier, soft start, enabled by vref and iref together, undervoltage lockout and dropout detector |
 | lo_buffer | 100 ohm termination, emitter followers |
 | lo_core | polyphase filter with its band switches and decoder, and both two-stage limiters (ppf.sp, limiter.sp) |
 | mixer | two Gilbert cells on shared 100 ohm loads |
