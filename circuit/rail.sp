@@ -54,7 +54,9 @@ xr_uvload  vcc        supply_ok  gnd                   rppd          w=0.5u  l=5
 * In a dip that ends above the lockout the rail drops out and the amplifier
 * pulls the pass gate to ground. A small copy of the pass device then carries
 * more than the 1 uA reference, and the rail is disabled until the gate is
-* back up, so it never recovers from a fully-on pass device.
+* back up, so it never recovers from a fully-on pass device. In regulation
+* the pass device needs at most 1.73 V of Vsg (ss, 105 C, 3.0 V), where the
+* copy stays well under 1 uA.
 xmp_det    det_d      pass_gate  vcc        vcc        sg13_hv_pmos  w=0.3u   l=10u   ng=1   as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 xmn_detd   det_d      det_d      gnd        gnd        sg13_hv_nmos  w=1u     l=2u    ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 xmn_detm   det_n      det_d      gnd        gnd        sg13_hv_nmos  w=1u     l=2u    ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
@@ -69,7 +71,7 @@ xmp_detoff disable    det_n      vcc        vcc        sg13_hv_pmos  w=1u     l=
 * operating point at the slow corner.
 xr_soft    enable     soft       gnd                   rppd          w=0.5u  l=1000u
 xc_soft    soft       gnd                              cap_cmim      w=200u  l=200u
-* reset while disabled
+* reset while disabled, wide enough to empty the soft start within a 2 us dip
 xmn_reset  soft       disable    gnd        gnd        sg13_hv_nmos  w=10u    l=1u    ng=1   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 
 * ---- error amplifier --------------------------------------------------------
