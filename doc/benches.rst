@@ -94,7 +94,7 @@ architecture's simulation budget.
        16.1 us. VCC dipped from ``vdd`` to 2.0 V in 0.2 us at 1 us, held
        2 us and returned in 0.2 us or at 0.36 V/us, each 25 us beyond the
        return. 10 ns largest step.
-     - 46 s (typical, three analyses)
+     - 55 s (typical, three analyses, CI of 11b819c)
      - 1 min
    * - stability
      - pm_deg, gm_db
@@ -1522,7 +1522,7 @@ eight cores, no other jobs), with every row on the extracted lo_core.
 make sim took 153 s of wall time and 155 s of CPU time, and make check 1021 s
 and 7036 s (117.3 CPU-minutes, the tests, signoff's own work and the other
 tools included): 1175 s and 119.9 CPU-minutes for .ci/run as a whole, within
-the 20 minutes and 140 CPU-minutes of the issue that set them, and within the
+the 20 minutes and 140 CPU-minutes aimed at in finding 34, and within the
 25 minutes and 180 CPU-minutes that CI allows. The spec check of haute_quad
 took 960 s and its faults check 59 s; its last run is the p1db run of the
 project's row p1db_vce_cold_high_supply, which signoff starts after the
@@ -1532,6 +1532,106 @@ check) took 1062 s and 7391 s. The clean-clone CI of commit fa207af, before
 the model fix and the one-period chain window, took 1366 s and 9754 s for
 make check; the part of its output kept here does not hold its table of
 runs.
+
+Table 8b sums the table that ``make check`` printed in the clean-clone CI of
+commit 11b819c (``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone,
+2026-12-23 21:50 UTC, eight cores, no other jobs), after the supply bench was
+added.
+
+.. list-table:: Table 8b. CPU time of make check, clean-clone CI of commit 11b819c
+   :header-rows: 1
+   :widths: 16 12 18 18 18
+
+   * - Bench
+     - Runs
+     - CPU time
+     - Least run
+     - Largest run
+   * - chain
+     - 18
+     - 2561 s (42.7 min)
+     - 115 s
+     - 179 s
+   * - lo
+     - 66
+     - 1855 s (30.9 min)
+     - 13 s
+     - 50 s
+   * - p1db
+     - 4
+     - 1253 s (20.9 min)
+     - 277 s
+     - 380 s (6.3 min)
+   * - ramp
+     - 8
+     - 492 s (8.2 min)
+     - 57 s
+     - 67 s
+   * - model
+     - 3
+     - 350 s (5.8 min)
+     - 104 s
+     - 141 s
+   * - model_agree
+     - 3
+     - 294 s
+     - 90 s
+     - 110 s
+   * - supply
+     - 5
+     - 287 s (4.8 min)
+     - 52 s
+     - 69 s
+   * - flow
+     - 1
+     - 57 s
+     - 57 s
+     - 57 s
+   * - stability
+     - 3
+     - 46 s
+     - 15 s
+     - 16 s
+   * - trim_dac, trim_por, noise, logic
+     - 8
+     - 56 s
+     - 0.2 s
+     - 8.6 s
+   * - lo_core (signoff/lo_core.toml)
+     - 3
+     - 17 s
+     - 4.8 s
+     - 6.9 s
+   * - fault mixer_output_load (model)
+     - 3
+     - 417 s (6.9 min)
+     - 123 s
+     - 171 s
+   * - faults ppf_stage2_rotation and q_output_wires (lo_core)
+     - 6
+     - 35 s
+     - 4.8 s
+     - 7.3 s
+   * - fault trim_reg_frame_check (logic)
+     - 1
+     - 0.2 s
+     - 0.2 s
+     - 0.2 s
+   * - total
+     - 132
+     - 7719 s (128.7 min)
+     -
+     -
+
+make sim took 174 s of wall time and 175 s of CPU time, and make check 1117 s
+and 7788 s of user CPU time (129.8 CPU-minutes): 1293 s (21.6 minutes) and
+132.7 CPU-minutes for .ci/run as a whole. That is within the 25 minutes and
+180 CPU-minutes that CI allows and the 140 CPU-minutes aimed at in finding
+34, but 1.6 minutes over its 20 minutes. The supply bench's five runs add
+287 s. The other benches also took more CPU time than in the CI of 5c23d10
+(make sim's one chain run 174 s against 153 s, the chain's 18 runs 2561 s
+against 2514 s), on a virtual machine whose speed varies with its host. The
+spec check of haute_quad took 1043 s and its faults check 74 s.
 
 9. Mismatch record
 ==================

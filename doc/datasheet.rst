@@ -180,6 +180,11 @@ are also the ratings.
      - -40 to 105 C
      - slow and fast corners
 
+In the clean-clone CI of commit 11b819c (Table 5) the largest Vce of any
+npn13G2 was 1.347 V on the supply step (fast corner), 1.347 V on the dips
+(slow corner), 1.252 V on the dips from 3.0 V at ff and 105 C, and 1.337 V
+on the dips from 3.6 V at ss and -40 C.
+
 4.2 Recommended operating conditions
 ------------------------------------
 
@@ -265,7 +270,7 @@ commit de2849a.
 =============================
 
 Table 5 is the specification table of the sign-off run of ``make check`` in
-the clean-clone CI of commit 5c23d10 on 2026-12-23 at 07:11 UTC, made into
+the clean-clone CI of commit 11b819c on 2026-12-23 at 21:50 UTC, made into
 this table by tools/results_table.py. Every row is run at the typical, slow
 and fast corners of Table 11 unless its corner column says otherwise, and
 rows with mismatch report the worst of five fixed-seed samples at each

@@ -52,48 +52,52 @@ Table 1 lists the blocks, one SPICE subcircuit each under circuit/ except the re
 
 Table 2 is made by tools/results_table.py from spec/table.md of the sign-off
 run `signoff run signoff/haute_quad.toml` (signoff 1.6c) that `make check`
-made in the clean-clone CI of commit 5c23d10 (`HOME=$(mktemp -d) bash
-.ci/run` on a fresh clone) on 2026-12-23 at 07:11 UTC. The transistor rows
+made in the clean-clone CI of commit 11b819c (`HOME=$(mktemp -d) bash
+.ci/run` on a fresh clone) on 2026-12-23 at 21:50 UTC. The transistor rows
 simulate lo_core (filter and limiters) as drawn by layout/lo_core.py,
 extracted and reduced by tools/reduce_extraction.py, and the other blocks as
 transistor-level SPICE with estimated wire loads ("schematic, lo_core
 extracted"). The model rows come from the Verilog-A model with its parameters
 from block runs at the same corner, the logic rows from the register's RTL in
 Icarus, and the flow rows from the routed register. Rows with mismatch report
-the worst of five fixed-seed samples at each corner. The last eight rows are
+the worst of five fixed-seed samples at each corner. The last twelve rows are
 the project's own.
 
 | Row | Limit | Worst | Unit | Corner of the worst | Source | Status |
 |---|---|---|---|---|---|---|
-| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.122 | dBm | typical | schematic, lo_core extracted | met |
-| wanted sideband at every corner, same conditions | at least -13 | -4.3 | dBm | slow | schematic, lo_core extracted | met |
-| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 45.019 | dBc | typical sample 2 | schematic, lo_core extracted | met |
-| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -43.8 | dBc | fast sample 5 | schematic, lo_core extracted | met |
-| sideband suppression at the typical corner | at least 45 | 59.25 | dBc | typical | schematic, lo_core extracted | met (stretch) |
-| LO quadrature phase error, low band | at most 1.5 | 0.8543 | deg | slow band=0 flo=1500000000.0 plo=0 | schematic, lo_core extracted | met |
-| LO quadrature phase error, high band | at most 1.5 | 0.6468 | deg | slow band=1 flo=3000000000.0 plo=0 | schematic, lo_core extracted | met |
-| LO amplitude imbalance, low band | at most 0.3 | 0.1388 | dB | fast band=0 flo=300000000.0 plo=-6 | schematic, lo_core extracted | met |
-| LO amplitude imbalance, high band | at most 0.3 | 0.1657 | dB | fast band=1 flo=5000000000.0 plo=-6 | schematic, lo_core extracted | met |
-| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.4559 | deg | slow band=0 flo=900000000.0 plo=-6 sample 2 | schematic, lo_core extracted | met |
-| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.7786 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 2 | schematic, lo_core extracted | met |
-| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.294 | dBm | slow | schematic, lo_core extracted | met |
-| wanted-sideband level across the low band, model | at most 3 | 0.137 | dB | fast | model | met |
-| wanted-sideband level across the high band, model | at most 3 | 1.52 | dB | fast | model | met |
-| supply current, LO and baseband running | at most 60 | 53.137 | mA | typical | schematic, lo_core extracted | met |
+| wanted sideband, 2.4 GHz LO at -6 dBm, 60 MHz and 400 mV baseband | at least -10 | -4.131 | dBm | typical | schematic, lo_core extracted | met |
+| wanted sideband at every corner, same conditions | at least -13 | -4.306 | dBm | slow | schematic, lo_core extracted | met |
+| sideband suppression, 2.4 GHz LO, 60 MHz baseband, untrimmed, mismatch | at least 33 | 46.782 | dBc | typical sample 2 | schematic, lo_core extracted | met |
+| carrier feedthrough relative to the wanted sideband, untrimmed, mismatch | at most -30 | -43.264 | dBc | fast sample 5 | schematic, lo_core extracted | met |
+| sideband suppression at the typical corner | at least 45 | 59.244 | dBc | typical | schematic, lo_core extracted | met (stretch) |
+| LO quadrature phase error, low band | at most 1.5 | 0.8547 | deg | slow band=0 flo=1500000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO quadrature phase error, high band | at most 1.5 | 0.6489 | deg | slow band=1 flo=3000000000.0 plo=0 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, low band | at most 0.3 | 0.1387 | dB | fast band=0 flo=300000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO amplitude imbalance, high band | at most 0.3 | 0.1658 | dB | fast band=1 flo=5000000000.0 plo=-6 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 0.9 GHz, low band | at most 1.5 | 0.2772 | deg | fast band=0 flo=900000000.0 plo=-6 sample 4 | schematic, lo_core extracted | met |
+| LO phase error with mismatch, 2.4 GHz, high band | at most 1.5 | 0.4063 | deg | slow band=1 flo=2400000000.0 plo=-6 sample 2 | schematic, lo_core extracted | met |
+| output 1 dB compression, 2.4 GHz LO | at least -3 | -1.309 | dBm | slow | schematic, lo_core extracted | met |
+| wanted-sideband level across the low band, model | at most 3 | 0.142 | dB | fast | model | met |
+| wanted-sideband level across the high band, model | at most 3 | 1.522 | dB | fast | model | met |
+| supply current, LO and baseband running | at most 60 | 53.1 | mA | typical | schematic, lo_core extracted | met |
 | output noise at 20 MHz offset, .noise estimate with the quad held | at most -150 | -151.97 | dBm/Hz | typical | schematic, lo_core extracted | met (stretch) |
-| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3261 | V | slow tramp=1e-07 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage, supply ramp then full signals | at most 1.5 | 1.3247 | V | slow tramp=1e-07 | schematic, lo_core extracted | met |
 | PTAT core started after the supply ramp, as measured over designed | at least 0.9, at most 1.1 | 1.0458 |  | fast tramp=1e-07 | schematic, lo_core extracted | met |
-| least phase margin of the feedback loops | at least 45 | 75.752 | deg | fast | schematic, lo_core extracted | met |
-| least gain margin of the feedback loops | at least 10 | 26.319 | dB | fast | schematic, lo_core extracted | met |
-| model against transistors, sideband suppression at 2.4 GHz | at most 3 | 2.176 | dB | fast | model against schematic, lo_core extracted | met |
+| least phase margin of the feedback loops | at least 45 | 75.75 | deg | fast | schematic, lo_core extracted | met |
+| least gain margin of the feedback loops | at least 10 | 13.675 | dB | slow | schematic, lo_core extracted | met |
+| model against transistors, sideband suppression at 2.4 GHz | at most 3 | 2.284 | dB | fast | model against schematic, lo_core extracted | met |
 | trim register outputs that differ from its reference model, self-checking bench in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
 | trim register outputs still unknown after reset, in Icarus | at most 0 | 0 |  | no corner | RTL in Icarus | met |
 | routing and design-rule violations of the trim register after the kit's stock OpenROAD flow | at most 0 | 0 |  | the flow's slow and fast Liberty | routed register | met |
 | worst setup or hold slack of the routed trim register at the slow corner, 5 % derate | at least 0 | 0.3745 | ns | the flow's slow and fast Liberty | routed register | met |
 | worst setup or hold slack of the routed trim register at the fast corner, 5 % derate | at least 0 | 0.0975 | ns | the flow's slow and fast Liberty | routed register | met |
-| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4441 | V | slow temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
-| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4427 | V | slow | schematic, lo_core extracted | met |
-| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.3263 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to compression at -40 C and 3.6 V | at most 1.5 | 1.4358 | V | slow temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage up to the output compression step | at most 1.5 | 1.4365 | V | slow | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage at -40 C and 3.6 V, supply ramp then full signals | at most 1.5 | 1.3242 | V | slow temp=-40 tramp=1e-07 vdd=3.6 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage, VCC stepped from 3.0 to 3.6 V in 0.1 us with the rail regulating | at most 1.5 | 1.3466 | V | fast | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage, VCC dipped to 2.0 V for 2 us and back in 0.2 us or at 0.36 V/us | at most 1.5 | 1.3474 | V | slow | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage, the same dips from 3.0 V at 105 C | at most 1.5 | 1.2524 | V | fast step_run=0 temp=105 vdd=3.0 | schematic, lo_core extracted | met |
+| largest npn13G2 collector-emitter voltage, the same dips from 3.6 V at -40 C | at most 1.5 | 1.3373 | V | slow step_run=0 temp=-40 vdd=3.6 | schematic, lo_core extracted | met |
 | least span of the four feedthrough trim arrays, code 0 to 31 | at least 40 | 33.213 | uA | slow | schematic | missed |
 | smallest trim current step between adjacent codes, four arrays | at least 1.05 | 1.0671 | uA | slow | schematic | met |
 | largest trim current step between adjacent codes, four arrays | at most 1.95 | 2.1058 | uA | fast | schematic | missed |
